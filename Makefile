@@ -1,0 +1,49 @@
+# ============================================================================
+# Makefile  rx_row build, sizing, benches and tests
+# ============================================================================
+PYTHON  ?= python3
+CONFIG  := signoff/rx_row.toml
+BENCHES := ac noise stab startup wake p1db power echo
+CORNER  ?= tt
+
+.PHONY: all rtl sizing test unit seq signoff pending $(BENCHES)
+
+all: rtl sizing
+
+# ---------------------------------------------------------------- logic
+rtl: build/rtl/rx_sequencer_cosim.vvp
+
+build/rtl/rx_sequencer_cosim.vvp: rtl/rx_sequencer_cosim.sv rtl/rx_sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s rx_sequencer_cosim -o $@ $^
+
+build/rtl/restart_tb.vvp: tests/seq/restart_tb.sv rtl/rx_sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s restart_tb -o $@ $^
+
+# ---------------------------------------------------------------- sizing
+sizing:
+	$(PYTHON) sizing/sweep.py build/sizing
+	$(PYTHON) sizing/size.py build/sizing
+
+# ---------------------------------------------------------------- tests
+unit:
+	$(PYTHON) -m pytest -q tests
+
+seq: build/rtl/restart_tb.vvp
+	vvp -n build/rtl/restart_tb.vvp
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: rtl unit seq
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+# ---------------------------------------------------------------- one bench at one corner
+$(BENCHES): rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER)

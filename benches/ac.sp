@@ -1,0 +1,59 @@
+* ac.sp  small-signal gain and bandwidth, row bus to cable output
+.include $ROOT/spice/rx_row.spice
+.include $ROOT/benches/element.inc
+
+* ---------------------------------------------------------------- supply and controls
+* awake: en high, both precharges released, bus connected
+vdda VDDA 0 {vdd}
+ven  en      0 {vdd}
+vpl  pre_lna 0 0
+vpd  pre_drv 0 0
+vcon connect 0 {vdd}
+
+* ---------------------------------------------------------------- element and bus
+vsrc src 0 dc 0 ac 1
+xel  ROWBUS src pzt_element
+cbus ROWBUS 0 4.5p
+
+xdut VDDA 0 ROWBUS OUT en pre_lna pre_drv connect rx_analog
+cload OUT 0 300p
+
+* ---------------------------------------------------------------- DC feeds
+* Bench only: they stand in for the charge that the precharge leaves on the
+* floating nodes, and are open above about 100 Hz.
+linp xdut.inp   xdut.vcmi 1g
+ldrv xdut.drvin xdut.vdrv 1g
+lfb  xdut.lna_out   fbfeed    1g
+efb  fbfeed xdut.fb xdut.vmid xdut.vcmi 1
+
+.control
+set num_threads=1
+save OUT ROWBUS xdut.lna_out xdut.inp xdut.drvin
+
+* sweep from 10 kHz, the figures of record
+ac dec 40 10k 1g
+let g = vdb(OUT) - vdb(ROWBUS)
+let glna = vdb(xdut.lna_out) - vdb(xdut.inp)
+let gdrv = vdb(OUT) - vdb(xdut.drvin)
+meas ac gain_db find g at=7.5e6
+meas ac lna_gain_db find glna at=7.5e6
+meas ac drv_gain_db find gdrv at=7.5e6
+meas ac g1m find g at=1e6
+let gcut = g1m - 3
+meas ac fcut when g=gcut fall=last
+let bw_mhz = fcut / 1e6
+echo "gain_db = $&gain_db"
+echo "bw_mhz = $&bw_mhz"
+echo "lna_gain_db = $&lna_gain_db"
+echo "drv_gain_db = $&drv_gain_db"
+
+* the same from 1 Hz, where the DC feeds resonate with the capacitors
+ac dec 40 1 1g
+let g = vdb(OUT) - vdb(ROWBUS)
+meas ac g1m_low find g at=1e6
+let gcut_low = g1m_low - 3
+meas ac fcut_low when g=gcut_low fall=last
+let bw_from_1hz_mhz = fcut_low / 1e6
+echo "bw_from_1hz_mhz = $&bw_from_1hz_mhz"
+.endc
+.end

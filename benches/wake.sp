@@ -1,0 +1,55 @@
+* wake.sp  settling and gain after the least sleep, whole channel and sequencer
+
+.include $ROOT/spice/rx_row.spice
+.include $ROOT/spice/rx_logic.spice
+.include $ROOT/benches/logic.inc
+.include $ROOT/benches/element.inc
+
+* ---------------------------------------------------------------- timing
+* One transient holds both wake-ups, because a reset of the circuit loses the
+* co-simulation. Each wake-up follows an awake phase with a 1 Vpp echo on the
+* bus and the least sleep (1 us, 50 clock edges).
+*   0.1 us     reset released; power-up counts as a reset, so the hold runs
+*   1.31 us    RX_EN rises, echo 2.0 to 3.5 us, RX_EN falls at 4.01 us
+*   5.01 us    quiet wake-up, judged to 25.01 us
+*   25.1 us    echo 25.1 to 26.6 us, RX_EN falls at 27.31 us
+*   28.31 us   wake-up with a 20 mVpp tone on the bus from 28.0 us, judged to 48.31 us
+* The clock runs in two trains and stops 0.6 us after each wake-up.
+
+* ---------------------------------------------------------------- supplies
+vdda VDDA 0 {vdd}
+vddd VDDD 0 {vdd}
+
+* ---------------------------------------------------------------- clock, reset, enable
+* 50 ohm sources with 1 ns edges
+vclk1 clk_src clk_mid pulse(0 {vdd} 5n 1n 1n 9n 20n 280)
+vclk2 clk_mid 0       pulse(0 {vdd} 25.005u 1n 1n 9n 20n 190)
+rclk  clk_src CLK 50
+vrst  rst_src 0 pwl(0 0 100n 0 101n {vdd})
+rrst  rst_src RST_N 50
+vrxen rxen_src 0 pwl(0 0 1.31u 0 1.311u {vdd} 4.01u {vdd} 4.011u 0 5.01u 0 5.011u {vdd}
++                    27.31u {vdd} 27.311u 0 28.31u 0 28.311u {vdd})
+rrxen rxen_src RX_EN 50
+
+* ---------------------------------------------------------------- element and echoes
+* strong echoes: 3.3 Vpp of acoustic drive gives about 1 Vpp on the bus
+vgate gate 0 pwl(0 0 2u 0 2.001u 1 3.5u 1 3.501u 0 25.1u 0 25.101u 1 26.6u 1 26.601u 0)
+bburst drive tone v = 1.65 * v(gate) * sin(2 * pi * 7.5e6 * time)
+* 66 mVpp of drive gives about 20 mVpp on the bus
+vtone tone 0 sin(0 0.033 7.5meg 28.0u)
+xel   ROWBUS drive pzt_element
+cbus  ROWBUS 0 4.5p
+
+xdut VDDA 0 VDDD 0 ROWBUS OUT CLK RST_N RX_EN READY rx_row
+cload OUT 0 300p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save OUT ROWBUS RX_EN READY xdut.pre_lna xdut.xana.lna_out xdut.xana.vmid
+tran 0.2n 48.4u 0 2n
+wrdata wake.dat v(OUT) v(ROWBUS) v(RX_EN) v(READY) v(xdut.pre_lna) v(xdut.xana.lna_out) v(xdut.xana.vmid)
+.endc
+.end

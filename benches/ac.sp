@@ -25,6 +25,8 @@ linp xdut.inp   xdut.vcmi 1g
 ldrv xdut.drvin xdut.vdrv 1g
 lfb  xdut.lna_out   fbfeed    1g
 efb  fbfeed xdut.fb xdut.vmid xdut.vcmi 1
+* the pull-up gate of the follower, held by a switch after its wake-up sample
+lfeedp xdut.xdrv.vp xdut.xdrv.p 1g
 
 .control
 set num_threads=1
@@ -35,17 +37,17 @@ ac dec 40 10k 1g
 let g = vdb(OUT) - vdb(ROWBUS)
 let glna = vdb(xdut.lna_out) - vdb(xdut.inp)
 let gdrv = vdb(OUT) - vdb(xdut.drvin)
-meas ac gain_db find g at=7.5e6
-meas ac lna_gain_db find glna at=7.5e6
-meas ac drv_gain_db find gdrv at=7.5e6
+meas ac g75 find g at=7.5e6
+meas ac glna75 find glna at=7.5e6
+meas ac gdrv75 find gdrv at=7.5e6
 meas ac g1m find g at=1e6
 let gcut = g1m - 3
 meas ac fcut when g=gcut fall=last
 let bw_mhz = fcut / 1e6
-echo "gain_db = $&gain_db"
+echo "gain_db = $&g75"
 echo "bw_mhz = $&bw_mhz"
-echo "lna_gain_db = $&lna_gain_db"
-echo "drv_gain_db = $&drv_gain_db"
+echo "lna_gain_db = $&glna75"
+echo "drv_gain_db = $&gdrv75"
 
 * the same from 1 Hz, where the DC feeds resonate with the capacitors
 ac dec 40 1 1g

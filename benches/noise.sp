@@ -26,6 +26,8 @@ linp xdut.inp   xdut.vcmi 1g
 ldrv xdut.drvin xdut.vdrv 1g
 lfb  xdut.lna_out   fbfeed    1g
 efb  fbfeed xdut.fb xdut.vmid xdut.vcmi 1
+* the pull-up gate of the follower, held by a switch after its wake-up sample
+lfeedp xdut.xdrv.vp xdut.xdrv.p 1g
 
 .control
 set num_threads=1

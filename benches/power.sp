@@ -32,19 +32,16 @@ set num_threads=1
 tran 0.5n 5u 0 5n
 * asleep: held by the precharge from 2 ns, judged 0.5 to 1.2 us
 meas tran i_sleep avg i(vdda) from=0.5u to=1.2u
-meas tran i_sleep_d avg i(vddd) from=0.5u to=1.2u
 * awake and idle after READY, with the clock stopped
 meas tran i_awake avg i(vdda) from=3u to=5u
 meas tran t_ready when v(READY)=0.9 rise=1
 let ready_ns = t_ready * 1e9
 let standby_ua = -i_sleep * 1e6
-let sequencer_ua = -i_sleep_d * 1e6
 let active_mw = -i_awake * 1e3 * v(vdda)[0]
 let active_ma = -i_awake * 1e3
 echo "standby_ua = $&standby_ua"
 echo "active_mw = $&active_mw"
 echo "active_ma = $&active_ma"
-echo "sequencer_standby_ua = $&sequencer_ua"
 echo "ready_ns = $&ready_ns"
 .endc
 .end

@@ -37,6 +37,8 @@ linp inp   vcmi   1g
 ldrv drvin vdrv   1g
 lfb  lna_out fbfeed 1g
 efb  fbfeed fbn vmid vcmi 1
+* the pull-up gate of the follower, held by a switch after its wake-up sample
+lfeedp xdrv.vp xdrv.p 1g
 
 .control
 set num_threads=1

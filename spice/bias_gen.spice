@@ -44,7 +44,7 @@ xr12  VDDA  tap11 VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
 * ---------------------------------------------------------------- decoupling
 * Top plates face the reference nodes, so the bottom-plate parasitic of the
 * caps to VSSA is shorted and only the vbp cap keeps one.
-xcbn  vbn   VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=1 ; 2 pF
+xcbn  vbn   VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 ; 10 pF: vbn noise reaches the follower 1:1
 xcbp  vbp   VDDA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=1 ; 2 pF, follows VDDA during a ramp
 xccmi vcmi  VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 ; 10 pF
 xcmid vmid  VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 ; 10 pF

@@ -156,3 +156,30 @@ def test_load_table_truncated(tmp_path):
     lines = ["time v(out)"] + [f"{i} {i}" for i in range(3)]
     with pytest.raises(MeasureError):
         load_table(_write(tmp_path / "d.dat", "\n".join(lines)), ["time"])
+
+
+# ---------------------------------------------------------------- noise summary
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "post"))
+from noise_summary import device_shares  # noqa: E402
+
+
+def test_noise_shares_group_parts():
+    values = {
+        "onoise_spectrum": 1e-8,
+        "onoise.m.x.m1": 4e-9, "onoise.m.x.m1.id": 3.9e-9, "onoise.m.x.m1.1overf": 1e-9,
+        "onoise.m.x.m2": 8e-9, "onoise.m.x.m2.id": 8e-9,
+        "onoise_r.x.rbus.rbody": 3e-9, "onoise_r.x.rbus.rbody_thermal": 3e-9,
+        "onoise_r.x.rbus.rhead": 4e-9, "onoise_r.x.rbus.rhead_thermal": 4e-9,
+    }
+    shares = dict(device_shares(values, 2.0))
+    assert shares["m.x.m2"] == pytest.approx(4e-9)
+    assert shares["m.x.m1"] == pytest.approx(2e-9)
+    assert shares["r.x.rbus"] == pytest.approx(2.5e-9)
+    assert list(dict(device_shares(values, 2.0)))[0] == "m.x.m2"
+
+
+def test_noise_shares_need_entries():
+    with pytest.raises(ValueError):
+        device_shares({"onoise_spectrum": 1e-8}, 2.0)
+    with pytest.raises(ValueError):
+        device_shares({"onoise.m.x.m1": 1e-9}, 0.0)

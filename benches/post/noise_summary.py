@@ -21,25 +21,34 @@ def read_values(path):
 
 
 def device_shares(values, gain):
-    """Referred noise of each device (sum of its generators), largest first.
+    """Referred noise of each device, largest first.
 
-    onoise.<device> lines hold a device's total; onoise.<device>.<source>
-    lines its parts, which are skipped here.
+    MOS devices appear as onoise.<device> with their parts as
+    onoise.<device>.<source>; other elements as onoise_<kind>.<path>.<part>,
+    each part also repeated with a _thermal suffix. A device's share is the
+    root sum of its parts.
     """
     if gain <= 0:
         raise ValueError("bus-to-output gain must be positive")
-    totals = {}
+    squares = {}
     for name, value in values.items():
-        if not name.startswith("onoise.") or name == "onoise_spectrum":
+        if not name.startswith("onoise") or name in ("onoise_spectrum", "onoise_total"):
             continue
-        device = name[len("onoise."):]
-        parent = device.rsplit(".", 1)[0]
-        if "onoise." + parent in values and parent != device:
-            continue
-        totals[device] = value / gain
-    if not totals:
+        if name.startswith("onoise."):
+            device = name[len("onoise."):]
+            parent = device.rsplit(".", 1)[0]
+            if parent != device and "onoise." + parent in values:
+                continue
+            squares[device] = squares.get(device, 0.0) + value * value
+        else:
+            if name.endswith("_thermal"):
+                continue
+            device = name[len("onoise_"):].rsplit(".", 1)[0]
+            squares[device] = squares.get(device, 0.0) + value * value
+    if not squares:
         raise ValueError("no per-device noise entries")
-    return sorted(totals.items(), key=lambda item: -item[1])
+    shares = {device: total ** 0.5 / gain for device, total in squares.items()}
+    return sorted(shares.items(), key=lambda item: -item[1])
 
 
 def main(folder):

@@ -12,7 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-foreach len 0.15 0.25 0.5 1 2 4
+foreach len 0.15 0.18 0.25 0.3 0.5 1 2 4
   alterparam lsweep=$len
   reset
   save all @m.xm.msky130_fd_pr__pfet_01v8[gm] @m.xm.msky130_fd_pr__pfet_01v8[gds] @m.xm.msky130_fd_pr__pfet_01v8[cgg] @m.xm.msky130_fd_pr__pfet_01v8[vdsat] @m.xm.msky130_fd_pr__pfet_01v8[vth]

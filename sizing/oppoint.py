@@ -53,12 +53,13 @@ def parse(log, prefix, devices):
 
 
 def oppoint(fixture, cells, prefix, corner, folder, params=""):
-    """Runs the fixture with its cells at one corner; returns the device table."""
+    """Runs the fixture at one corner; returns the table of the first cell's devices.
+
+    The other cells only complete the fixture (the bias generator, say).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    devices = []
-    for cell in cells:
-        devices += mos_devices(Path(cell).read_text())
+    devices = mos_devices(Path(cells[0]).read_text())
     cell_lines = "\n".join(f".include {Path(c).resolve()}" for c in cells)
     deck = "\n".join([
         f"* operating point {corner}",

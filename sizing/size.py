@@ -35,17 +35,37 @@ DEVICES = [
     ("lna_core", "mref",  "nfet", 1,    35,  13),
     ("lna_core", "mcp_i", "nfet", 1,    10,  13),
     ("lna_core", "mcn_i", "pfet", 0.5,  10,  10),
+    ("bias_gen", "m1",    "nfet", 1,    5,   12.5),
+    ("bias_gen", "m2a",   "nfet", 1,    1.25, 18),
+    ("bias_gen", "m3",    "pfet", 1,    5,   9.7),
+    ("bias_gen", "m4",    "pfet", 1,    5,   9.7),
+    ("cable_driver", "m1",  "nfet", 0.5,  393, 16),
+    ("cable_driver", "mb1", "pfet", 0.5,  516, 11.5),
+    ("cable_driver", "mc",  "pfet", 0.3,  124, 11),
+    ("cable_driver", "m2",  "nfet", 0.15, 500, 12),
+    ("cable_driver", "mp",  "pfet", 0.18, 108, 15),
+    ("cable_driver", "mbd", "pfet", 0.5,  38,  11.4),
+    ("cable_driver", "cpb", "nfet", 1,    38,  12.7),
+    ("cable_driver", "mcb", "pfet", 0.3,  18.7, 11.6),
+    ("cable_driver", "cpc", "nfet", 1,    18.7, 12.6),
+    ("cable_driver", "mpr", "pfet", 0.18, 4.4, 14.3),
 ]
 
 # Widths drawn against the table's: the tail and the top sources carry 20%
 # more width than their density gives, because their Vsd sits 0.4 V below the
 # diode's that they mirror (see the LNA netlist).
-ALLOWED_RATIO = {("lna_core", "mtail"): 1.45, ("lna_core", "m7"): 1.35, ("lna_core", "m8"): 1.35}
+# The multiplier's K devices are four copies of the vbn unit, so their width is
+# the unit's and their gm/ID follows.
+ALLOWED_RATIO = {("lna_core", "mtail"): 1.45, ("lna_core", "m7"): 1.35, ("lna_core", "m8"): 1.35,
+                 ("bias_gen", "m2a"): 1.4}
 
 # fixtures for the operating point at ss_cold: (cell, fixture, parameter lines)
 HEADROOM = [
     ("lna_core", "fixtures/lna_out.sp", ".param vout=0.44"),
     ("lna_core", "fixtures/lna_out.sp", ".param vout=1.18"),
+    ("bias_gen", "fixtures/bias.sp", ".param vout=0"),
+    ("cable_driver", "fixtures/driver.sp", ".param vshift=-0.3"),
+    ("cable_driver", "fixtures/driver.sp", ".param vshift=0.3"),
 ]
 
 
@@ -63,20 +83,37 @@ def load_table(folder, corner, kind, length):
 
 
 def density_at(table, gmid):
-    """Current per um of width at a gm/ID, on the falling side of the curve."""
-    order = np.argsort(table["gmid"])
-    g, j = table["gmid"][order], table["density"][order]
+    """Current per um of width at a gm/ID, on the falling side of the curve.
+
+    Below the peak of gm/ID the curve folds back (leakage), so only the points
+    from the peak towards strong inversion are used.
+    """
+    peak = int(np.argmax(table["gmid"]))
+    g, j = table["gmid"][peak:][::-1], table["density"][peak:][::-1]
+    if np.any(np.diff(g) <= 0):
+        keep = np.concatenate(([True], np.diff(g) > 0))
+        g, j = g[keep], j[keep]
     if not g[0] <= gmid <= g[-1]:
         raise ValueError(f"gm/ID {gmid} lies outside the table ({g[0]:.1f} to {g[-1]:.1f})")
     return float(np.interp(gmid, g, j))
 
 
 def netlist_width(cell, device):
-    text = (ROOT / "spice" / f"{cell}.spice").read_text()
-    match = re.search(rf"^x{device}\s.*?\bw=([0-9.]+)", text, re.M | re.I)
-    if not match:
-        raise ValueError(f"no device x{device} in {cell}")
-    return float(match.group(1))
+    """Total drawn width of instance x<device>: w times m."""
+    lines = (ROOT / "spice" / f"{cell}.spice").read_text().splitlines()
+    for i, line in enumerate(lines):
+        if line.lower().startswith(f"x{device} "):
+            text = line
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                text += " " + more[1:]
+            width = re.search(r"\bw=([0-9.]+)", text)
+            copies = re.search(r"\bm=([0-9]+)", text)
+            if not width:
+                raise ValueError(f"x{device} in {cell} has no width")
+            return float(width.group(1)) * (int(copies.group(1)) if copies else 1)
+    raise ValueError(f"no device x{device} in {cell}")
 
 
 # ---------------------------------------------------------------- report
@@ -89,7 +126,8 @@ def main(folder="build/sizing"):
         table = load_table(folder, "tt", kind, length)
         width_um = current / (density_at(table, gmid) * 1e6)
         drawn = netlist_width(cell, device)
-        ft = float(np.interp(gmid, np.sort(table["gmid"]), table["ft"][np.argsort(table["gmid"])]))
+        peak = int(np.argmax(table["gmid"]))
+        ft = float(np.interp(gmid, table["gmid"][peak:][::-1], table["ft"][peak:][::-1]))
         limit = ALLOWED_RATIO.get((cell, device), 1.25)
         ratio = drawn / width_um
         flag = "" if 1 / limit <= ratio <= limit else "  <- drawn width off the table"
@@ -99,11 +137,14 @@ def main(folder="build/sizing"):
 
     print("\nHeadroom at ss_cold (vds minus vdsat from .op, at least 50 mV)")
     for cell, fixture, params in HEADROOM:
-        values = oppoint(HERE / fixture, [ROOT / "spice" / f"{cell}.spice"], "xdut",
+        cells = [ROOT / "spice" / f"{name}.spice" for name in dict.fromkeys((cell, "bias_gen"))]
+        values = oppoint(HERE / fixture, cells, "xdut",
                          "ss_cold", Path(folder) / "op" / f"{cell}_{params.split('=')[-1]}", params)
         print(f"{cell} {params.replace('.param ', '')}")
         print(f"  {'device':8s} {'I_uA':>8s} {'gm/ID':>6s} {'vds':>6s} {'vdsat':>6s} {'margin':>7s}")
-        for name, row in values.items():
+        judged = [device for c, device, *_ in DEVICES if c == cell]
+        for name in judged:
+            row = values[name]
             low = row["margin"] < 0.050
             failures += low
             print(f"  {name:8s} {abs(row['id'])*1e6:8.1f} {row['gmid']:6.1f} {abs(row['vds']):6.3f} "

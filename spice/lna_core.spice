@@ -71,8 +71,9 @@ xmcn_i vcn vg_tail VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 nf=1
 * replica of m6 at its density: vcn = I*R + Vgs(m6)
 xmcn vcn vcn cn_r VSSA sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 nf=1
 + ad=1.392 as=1.392 pd=10.18 ps=10.18 nrd=0.06042 nrs=0.06042 sa=0 sb=0 sd=0 mult=1 m=1
-* 23 kohm: folding nodes at 0.28 V, 60 mV over the sinks' vdsat at ss_cold
-xrcn cn_r VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=23.7
+* 27 kohm: the folding nodes keep 60 mV over the sinks' vdsat at ss_cold, where
+* the bias current is 23% low
+xrcn cn_r VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=28
 * two vbn units: 10 uA through the PMOS cascode reference
 xmcp_i ref_p vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1

@@ -3,10 +3,11 @@
 # ============================================================================
 PYTHON  ?= python3
 CONFIG  := signoff/rx_row.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise stab startup wake p1db power echo
 CORNER  ?= tt
 
-.PHONY: all rtl sizing test unit seq signoff pending $(BENCHES)
+.PHONY: all rtl sizing test unit seq signoff pending docs $(BENCHES)
 
 all: rtl sizing
 
@@ -34,7 +35,7 @@ seq: build/rtl/restart_tb.vvp
 	vvp -n build/rtl/restart_tb.vvp
 
 signoff: rtl
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -43,6 +44,11 @@ pending:
 test: rtl unit seq
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# datasheet tables and curves from the last whole sign-off run
+docs:
+	$(PYTHON) scripts/figures.py build/signoff/rx_row/spec doc/figures.rst
+	$(PYTHON) scripts/plots.py build/signoff/rx_row/spec doc/plots
 
 # ---------------------------------------------------------------- one bench at one corner
 $(BENCHES): rtl

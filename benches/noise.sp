@@ -1,4 +1,5 @@
 * noise.sp  input-referred noise at the row bus, 7.5 MHz
+* ============================================================================
 .include $ROOT/spice/rx_row.spice
 .include $ROOT/benches/element.inc
 

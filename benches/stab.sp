@@ -1,4 +1,5 @@
 * stab.sp  loop gains of the LNA and the follower by Tian's probe
+* ============================================================================
 .include $ROOT/benches/element.inc
 
 * ---------------------------------------------------------------- supply and controls

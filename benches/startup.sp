@@ -1,4 +1,3 @@
-* ============================================================================
 * startup.sp   bias start-up after a supply ramp
 * ============================================================================
 

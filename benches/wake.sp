@@ -1,4 +1,5 @@
 * wake.sp  settling and gain after the least sleep, whole channel and sequencer
+* ============================================================================
 
 .include $ROOT/spice/rx_row.spice
 .include $ROOT/spice/rx_logic.spice

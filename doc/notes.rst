@@ -62,6 +62,71 @@ and the bias took 4.8 to 5.6 us to start. Its pull-up gates now sit on VSSA, so
 it releases at a defined 0.3 to 1 uA, and the bias starts within 0.65 us at
 every corner (startup bench). The pull-up draws 0.3 to 1 uA all the time.
 
+1.9 Follower gain lost to the input device's own conductance
+------------------------------------------------------------
+With the follower's input nfet at L = 0.15 um its gm/gds was about 20 and the
+gain from drvin to OUT was -0.53 dB. At L = 0.5 um (gm/gds near 120) it is
+-0.05 to +0.02 dB over the corners (ac bench).
+
+1.10 Follower source pushed into triode
+---------------------------------------
+With the fold cascode at L = 0.3 um, the drain of the follower's current source
+rose to 40 mV under VDDA. The cascode is now biased from a replica at its own
+density plus a resistor drop, which holds that node about 0.26 V under VDDA.
+
+1.11 Pull-up gate bias lost at large signal
+-------------------------------------------
+The pull-up is driven from the x node through a MIM. Biased through a resistor
+with a time constant of 80 to 320 ns, the coupling cap discharged within each
+half period and THD reached 31%. Without any bias path the sleep charge of the
+cap was wrong by up to 0.7 V. The gate is now a switch-held level, sampled from
+replicas during a short pulse after en rises.
+
+1.12 Follower margin lost in the channel
+----------------------------------------
+On its own bench the follower had 54 deg of phase margin; in the channel it had
+39 deg at ff_hot (stab bench). drvin sees Ccd in series with the LNA's output
+impedance, which rises near the 40 to 60 MHz crossing, and the input device's
+Cgs couples OUT back into drvin. A 47 kohm resistor now isolates the coupled
+pull-up gate from x, and x and the fold run at lower impedance. The margin is
+55.0 to 60.7 deg over the corners.
+
+1.13 Follower bias noise
+------------------------
+The follower's current source mirrored a 10 uA reference 29 times, and the
+reference copies and their diode gave 3.4 nV/rtHz at the bus (noise bench, tt),
+against 0.5 planned. The reference is now 40 uA, and the source's gate is
+filtered (0.93 Mohm, 2 pF). The filter is bypassed asleep and for 75 to 150 ns
+after the wake-up pulse; ending the bypass with the pulse itself kicked the
+filtered gate by 7 to 8 mV through Cgd and pushed OUT out of its 10 mV band at
+1 us. The follower now gives 0.7 nV/rtHz at the bus.
+
+1.14 vbn noise in every mirror
+------------------------------
+Noise on vbn appears in every consumer's currents in proportion, and the LNA
+reference showed 1.5 nV/rtHz at the bus with 2 pF on vbn. vbn is now decoupled
+with 10 pF, which lengthens the bias start-up to 2.5 us at ss_hot, inside the
+10 us limit.
+
+1.15 Headroom checked on an ideal reference
+-------------------------------------------
+The first headroom listing fed the cells from an ideal 5 uA reference. The beta
+multiplier gives 3.9 uA at ss_cold, so every I x R level drops by 23%: the
+folding sinks fell to 27 mV over vdsat and the follower's cascode reference
+sink to 37 mV. The listing now runs on bias_gen itself, the LNA's cascode
+reference resistor is 27 kohm and the follower's 18 kohm, and every sized
+device keeps at least 56 mV at ss_cold.
+
+1.16 Output shift after a strong echo (open)
+--------------------------------------------
+A 1 Vpp echo clips the LNA output at both rails, and Ccd carries the swing to
+drvin, which rises 0.3 V above VDDA. The drain junction of the PMOS precharge
+switch on drvin then conducts into its n-well, drvin loses charge, and OUT stays
+115 mV low after the echo at ff_hot (echo bench, recovery_offset_mv) until the
+next sleep. vdrv at 3/4 of VDDA leaves drvin only 0.25 VDDA of room above its
+level. Not fixed yet: a PMOS switch with a switched well, or a lower vdrv with a
+follower that works from it, is needed.
+
 2 Sequencer and benches
 =======================
 
@@ -93,3 +158,17 @@ The restart bench first compared pre_lna's change against pre_drv's edge in the
 same time step, and counted edges on the same event that incremented the
 count, so a same-cycle release could pass. It now samples pre_lna at the
 previous falling clock edge and waits on an event raised after the count.
+
+2.5 Scratch decks against the sign-off runs
+-------------------------------------------
+A scratch deck of the follower loop gave 44.9 deg where the stab bench gave
+43.9 deg for the same netlist. signoff runs ngspice with ngbehavior=hsa, which
+plain runs do not set. Only figures from ``signoff sim`` and ``signoff run`` are
+quoted in the project's documents.
+
+2.6 Stability probe left the follower's held gate undefined
+-----------------------------------------------------------
+The follower's pull-up gate has no DC path while awake, so the operating point
+of the small-signal benches left it undefined, and the stab bench gave 30 deg.
+The ac, noise and stab benches now add a 1 GH feed from its replica level, as
+they do for the other held nodes.

@@ -1,4 +1,5 @@
 * gmid_nfet.sp  nfet_01v8 gm/ID sweep against L and Vgs
+* ============================================================================
 .include corner.inc
 
 vds d 0 dc 0.9

@@ -1,6 +1,6 @@
-* ----------------------------------------------------------------------------
+* ============================================================================
 * cable_driver.spice   class-AB super source follower into 300 pF
-* ----------------------------------------------------------------------------
+* ============================================================================
 
 .subckt cable_driver VDDA VSSA drvin OUT OUTS en vbn
 

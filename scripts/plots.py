@@ -1,0 +1,79 @@
+# ============================================================================
+# plots.py  datasheet curves from a sign-off run's tt data
+# ============================================================================
+"""Draws the gain response, the wake-up and the compression curve at tt."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "post"))
+from measure import load_table  # noqa: E402
+from p1db import step_amplitudes  # noqa: E402
+from wake import COLUMNS as WAKE_COLUMNS, wake_edges  # noqa: E402
+
+SOURCE = "schematic, signoff run of rx_row.toml at tt"
+
+
+def gain_plot(run, out):
+    data = load_table(run / "ac_gain.dat", ["frequency", "gain_curve"])
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    ax.semilogx(data["frequency"], data["gain_curve"])
+    ax.set_xlim(1e5, 1e9)
+    ax.set_ylim(-10, 22)
+    ax.axvline(7.5e6, color="0.6", lw=0.8)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("ROWBUS to OUT (dB)")
+    ax.set_title(f"Gain ({SOURCE})", fontsize=8)
+    ax.grid(True, which="both", lw=0.3)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
+def wake_plot(run, out):
+    data = load_table(run / "wake.dat", WAKE_COLUMNS)
+    t = data["time"]
+    quiet, tone = wake_edges(t, data["v(RX_EN)"], data["v(READY)"], 2)
+    fig, axes = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+    for ax, edge, label in ((axes[0], quiet, "quiet"), (axes[1], tone, "20 mVpp tone from before RX_EN")):
+        keep = (t > edge - 0.2e-6) & (t < edge + 2e-6)
+        final = np.interp(edge + 20e-6, t, data["v(OUT)"])
+        ax.plot((t[keep] - edge) * 1e6, data["v(OUT)"][keep] * 1e3)
+        ax.axhspan((final - 0.01) * 1e3, (final + 0.01) * 1e3, color="0.85")
+        ax.axvline(1.0, color="0.6", lw=0.8)
+        ax.set_ylabel("OUT (mV)")
+        ax.set_title(f"Wake-up after the least sleep, {label}", fontsize=8)
+    axes[1].set_xlabel(f"time after RX_EN (us); band: 10 mV around the level at 20 us ({SOURCE})")
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
+def compression_plot(run, out):
+    data = load_table(run / "p1db.dat", ["time", "v(OUT)", "v(ROWBUS)", "v(READY)", "v(env)"])
+    inputs, outputs = step_amplitudes(data["time"], data["v(OUT)"], data["v(ROWBUS)"], data["v(env)"])
+    inputs, outputs = np.array(inputs) * 2e3, np.array(outputs) * 2e3
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    ax.plot(inputs, 20 * np.log10(outputs / inputs), "o-")
+    ax.set_xlabel("bus amplitude (mVpp)")
+    ax.set_ylabel("gain at 7.5 MHz (dB)")
+    ax.set_title(f"Compression ({SOURCE})", fontsize=8)
+    ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
+def main(spec_root="build/signoff/rx_row/spec", out_dir="doc/plots"):
+    spec_root, out_dir = Path(spec_root), Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gain_plot(spec_root / "ac" / "tt", out_dir / "gain.png")
+    wake_plot(spec_root / "wake" / "tt", out_dir / "wake.png")
+    compression_plot(spec_root / "p1db" / "tt", out_dir / "compression.png")
+    print(f"wrote plots in {out_dir}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

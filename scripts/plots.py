@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "post"))
-from measure import load_table  # noqa: E402
+from measure import cycle_mean, load_table  # noqa: E402
 from p1db import step_amplitudes  # noqa: E402
 from wake import COLUMNS as WAKE_COLUMNS, wake_edges  # noqa: E402
 
@@ -36,18 +36,24 @@ def gain_plot(run, out):
 
 def wake_plot(run, out):
     data = load_table(run / "wake.dat", WAKE_COLUMNS)
-    t = data["time"]
+    t, output = data["time"], data["v(OUT)"]
     quiet, tone = wake_edges(t, data["v(RX_EN)"], data["v(READY)"], 2)
+    period = 1 / 7.5e6
     fig, axes = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
     for ax, edge, label in ((axes[0], quiet, "quiet"), (axes[1], tone, "20 mVpp tone from before RX_EN")):
         keep = (t > edge - 0.2e-6) & (t < edge + 2e-6)
-        final = np.interp(edge + 20e-6, t, data["v(OUT)"])
-        ax.plot((t[keep] - edge) * 1e6, data["v(OUT)"][keep] * 1e3)
+        final = cycle_mean(t, output, period, np.array([edge + 20e-6]))[0]
+        ax.plot((t[keep] - edge) * 1e6, output[keep] * 1e3, lw=0.8, label="OUT")
+        if edge == tone:
+            grid = np.arange(edge - 0.05e-6, edge + 2e-6, period / 8)
+            ax.plot((grid - edge) * 1e6, cycle_mean(t, output, period, grid) * 1e3, label="cycle mean")
+            ax.legend(fontsize=7, loc="lower right")
         ax.axhspan((final - 0.01) * 1e3, (final + 0.01) * 1e3, color="0.85")
         ax.axvline(1.0, color="0.6", lw=0.8)
         ax.set_ylabel("OUT (mV)")
         ax.set_title(f"Wake-up after the least sleep, {label}", fontsize=8)
-    axes[1].set_xlabel(f"time after RX_EN (us); band: 10 mV around the level at 20 us ({SOURCE})")
+    axes[1].set_xlabel("time after RX_EN (us); grey: 10 mV around the level at 20 us")
+    fig.suptitle(SOURCE, fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 

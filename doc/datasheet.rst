@@ -46,19 +46,19 @@ following table; noise is taken at 85 C. The range over the five corners
 ================================== ================ ====================== ==========
 Parameter                          tt               Five corners           Limit
 ================================== ================ ====================== ==========
-Gain at 7.5 MHz, bus to OUT        18.50 dB         18.39 to 18.58 dB      16 to 20
--3 dB bandwidth                    75.2 MHz         59.9 to 93.0 MHz       >= 12
+Gain at 7.5 MHz, bus to OUT        18.51 dB         18.40 to 18.59 dB      16 to 20
+-3 dB bandwidth                    74.7 MHz         59.5 to 92.3 MHz       >= 12
 Input noise at 7.5 MHz, 85 C       6.84 nV/rtHz     6.55 to 7.17 nV/rtHz   <= 9
 Wake-up settling, quiet            550 ns           538 to 550 ns          <= 1000
 Wake-up settling, tone before      650 ns           642 to 675 ns          <= 1000
-Gain error 1 us after RX_EN        0.007 dB         0.006 to 0.011 dB      <= 0.5
-Input 1 dB compression             116 mVpp         90 to 141 mVpp         >= 60
+Gain error 1 us after RX_EN        0.007 dB         0.007 to 0.012 dB      <= 0.5
+Input 1 dB compression             114 mVpp         88 to 137 mVpp         >= 60
 Active power                       2.83 mW          (tt only)              <= 4.5
 Standby current, VDDA              13.7 uA          (tt only)              <= 50
-LNA phase margin                   51.9 deg         50.5 to 53.5 deg       >= 45
-Follower phase margin              57.3 deg         55.0 to 60.7 deg       >= 45
+LNA phase margin                   52.2 deg         50.7 to 53.7 deg       >= 45
+Follower phase margin              58.0 deg         55.9 to 61.4 deg       >= 45
 Bias start-up, 1 us ramp           0.98 us          0.37 to 2.49 us        <= 10
-Echo gain, whole channel           18.57 dB         18.39 to 18.66 dB      16 to 20
+Echo gain, whole channel           18.59 dB         18.41 to 18.69 dB      16 to 20
 ================================== ================ ====================== ==========
 
 Under 20 fixed-seed mismatch samples at tt the wake-up settles in 544 to 650 ns
@@ -85,7 +85,7 @@ wake-up (p1db bench, tt):
 4 Known limitations
 ===================
 
-After a 1 Vpp echo the output stays 115 mV low at ff_hot and 22 mV low at
+After a 1 Vpp echo the output stays 104 mV low at ff_hot and 19 mV low at
 ss_hot until the next sleep, because the follower's input rises above VDDA and
 the junction of its precharge switch conducts (echo bench). The wake-up misses
 the 500 ns stretch aim at every corner. The behavioural model, the sequencer's

@@ -34,8 +34,8 @@ The findings and their status are listed in the following table.
        only when ``pre_lna`` falls; the left branch, tail and sinks turn on with
        ``en``. The out switch is an lvt NMOS with a PMOS.
      - Wake bench: LNA output minus VMID just before ``pre_lna`` falls,
-       -0.16 to -0.05 mV over the five corners, -0.08 to -0.05 mV over 20 samples at tt; VMID's largest excursion within 1 us of RX_EN, 3.3 to 6.5 mV over the corners, 6.3 to 6.7 mV over the samples.
-       p1db after a real wake at ss_cold: 91.6 mVpp.
+       -0.17 to -0.05 mV over the five corners, -0.08 to -0.05 mV over 20 samples at tt; VMID's largest excursion within 1 us of RX_EN, 3.4 to 6.5 mV over the corners, 6.3 to 6.8 mV over the samples.
+       p1db after a real wake at ss_cold: 89.8 mVpp.
      - closed
    * - 2
      - After ``connect`` the bus, element and plate have no DC path: a strong
@@ -45,8 +45,8 @@ The findings and their status are listed in the following table.
      - high
      - Rbus, a 20 kohm res_high_po from ROWBUS to VSSA (tau near 200 ns).
      - Wake bench with a tone from before RX_EN: settled in 642 to 675 ns over the corners. Echo
-       bench, 60 mVpp burst 2 us after a 1 Vpp burst: gain 17.8 to 18.6 dB against 18.4 to 18.7 dB for the first burst,
-       output level -0.2 mV at tt but -115.5 mV at ff_hot and -22.1 mV at ss_hot (see section 2) from its level before the strong burst.
+       bench, 60 mVpp burst 2 us after a 1 Vpp burst: gain 17.7 to 18.6 dB against 18.4 to 18.7 dB for the first burst,
+       output level 0.5 mV at tt but -104.2 mV at ff_hot and -18.7 mV at ss_hot (see section 2) from its level before the strong burst.
      - closed for the bus; the output shift at the hot corners is a new finding
    * - 3
      - The noise shares of the first plan need overdrives that 1.62 V cannot
@@ -62,8 +62,8 @@ The findings and their status are listed in the following table.
      - The follower loses 1.3 to 1.6 dB to body effect.
      - medium
      - Follower input nfet in an isolated p-well with its body on its source.
-     - ac bench, drvin to OUT at 7.5 MHz at every corner: -0.047 to +0.015 dB. Gain row at
-       ss_hot and ff_cold: 18.54 dB at ss_hot and 18.42 dB at ff_cold.
+     - ac bench, drvin to OUT at 7.5 MHz at every corner: -0.040 to +0.023 dB. Gain row at
+       ss_hot and ff_cold: 18.55 dB at ss_hot and 18.43 dB at ff_cold.
      - closed
    * - 5
      - A halved tail and a missing precharge switch cannot flip their rows.
@@ -79,7 +79,7 @@ The findings and their status are listed in the following table.
      - medium
      - Sweeps from 10 kHz, bandwidth against the gain at 1 MHz, margin at the
        highest 0 dB crossing.
-     - ac and stab from 1 Hz and from 10 kHz at every corner: bandwidth 59.9 to 93.0 MHz and margins 50.5 to 60.7 deg, the same from both starts, because every feed resonance lies below 10 Hz and the figures are read far above it.
+     - ac and stab from 1 Hz and from 10 kHz at every corner: bandwidth 59.5 to 92.3 MHz and margins 50.7 to 61.4 deg, the same from both starts, because every feed resonance lies below 10 Hz and the figures are read far above it.
      - closed
    * - 7
      - Two 20 us wake transients with a running 50 MHz clock, at every corner
@@ -132,13 +132,13 @@ These were found while building the channel and are kept with the design notes.
    * - A 1 Vpp echo clips the LNA output at both rails. Ccd carries the swing to
        drvin, which rises 0.3 V above VDDA and forward-biases the drain junction
        of the PMOS precharge switch on drvin. drvin loses charge, and the output
-       stays 115 mV low after the echo at ff_hot (22 mV at ss_hot) until the next
+       stays 104 mV low after the echo at ff_hot (19 mV at ss_hot) until the next
        sleep.
      - medium
      - Open. vdrv sits at 3/4 of VDDA for the follower's headroom, which leaves
        drvin only 0.25 VDDA above its level. A well-switched PMOS or a lower
        vdrv with a follower that works from it is needed.
-     - Echo bench, recovery_offset_mv: -115.5 mV at ff_hot.
+     - Echo bench, recovery_offset_mv: -104.2 mV at ff_hot.
    * - In the channel the follower's phase margin was 39 deg at ff_hot: drvin
        sees Ccd in series with the LNA's rising output impedance, and the
        follower's Cgs couples OUT back into it.
@@ -146,4 +146,4 @@ These were found while building the channel and are kept with the design notes.
      - A resistor isolates the pull-up's coupled gate from the x node, the x
        node and the fold run at lower impedance, and the noise filter on the
        follower's current source is bypassed during wake-up.
-     - stab bench: 55.0 to 60.7 deg over the corners.
+     - stab bench: 55.9 to 61.4 deg over the corners.

@@ -89,7 +89,7 @@ On its own bench the follower had 54 deg of phase margin; in the channel it had
 impedance, which rises near the 40 to 60 MHz crossing, and the input device's
 Cgs couples OUT back into drvin. A 47 kohm resistor now isolates the coupled
 pull-up gate from x, and x and the fold run at lower impedance. The margin is
-55.0 to 60.7 deg over the corners.
+55.9 to 61.4 deg over the corners.
 
 1.13 Follower bias noise
 ------------------------
@@ -122,7 +122,7 @@ device keeps at least 56 mV at ss_cold.
 A 1 Vpp echo clips the LNA output at both rails, and Ccd carries the swing to
 drvin, which rises 0.3 V above VDDA. The drain junction of the PMOS precharge
 switch on drvin then conducts into its n-well, drvin loses charge, and OUT stays
-115 mV low after the echo at ff_hot (echo bench, recovery_offset_mv) until the
+104 mV low after the echo at ff_hot (echo bench, recovery_offset_mv) until the
 next sleep. vdrv at 3/4 of VDDA leaves drvin only 0.25 VDDA of room above its
 level. Not fixed yet: a PMOS switch with a switched well, or a lower vdrv with a
 follower that works from it, is needed.

@@ -123,7 +123,7 @@ xm2   OUT  x    VSSA VSSA sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6   $ pull-down
 + ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 xmp   OUT  p    VDDA VDDA sky130_fd_pr__pfet_01v8 w=132 l=0.18 nf=12 $ pull-up, 0.1 mA idle, L 0.18 for leakage asleep at ff_hot
 + ad=19.14 as=22.33 pd=135.48 ps=158.06 nrd=0.0264 nrs=0.0264 sa=0 sb=0 sd=0 mult=1 m=1
-xcc   y    p              sky130_fd_pr__cap_mim_m3_1 w=24 l=24       $ 1.2 pF, couples x to p with k about 0.85
+xcc   p    y              sky130_fd_pr__cap_mim_m3_1 w=24 l=24       $ 1.2 pF, couples x to p with k about 0.85; bottom plate on y, not on the held gate
 * xrp keeps the gate load of mp off x above about 25 MHz, so the loop
 * crosses on m2 alone. A larger xrp delays the pull-up and costs compression.
 xrp   x    xr   VSSA      sky130_fd_pr__res_high_po w=0.35 l=50      $ 47 k
@@ -152,6 +152,7 @@ cw_a    a    VSSA 30f
 cw_x    x    VSSA 15f
 cw_xr   xr   VSSA 5f
 cw_y    y    VSSA 5f
+cbot_y  y    VSSA 24f   $ bottom plate of xcc, 2%
 cw_p    p    VSSA 10f
 cw_vp   vp   VSSA 10f
 cw_vpd  vpd  VSSA 5f

@@ -54,20 +54,20 @@ listed in [doc/figures.rst](doc/figures.rst), and the datasheet with its curves 
 
 | Figure | tt | Limit | Bench |
 |--------|----|-------|-------|
-| gain at 7.5 MHz | 18.50 dB | 16 to 20 dB | ac |
-| -3 dB bandwidth | 75.2 MHz | at least 12 MHz (stretch 16) | ac |
+| gain at 7.5 MHz | 18.51 dB | 16 to 20 dB | ac |
+| -3 dB bandwidth | 74.7 MHz | at least 12 MHz (stretch 16) | ac |
 | input-referred noise at 7.5 MHz, 85 C | 6.84 nV/rtHz | at most 9 nV/rtHz | noise |
 | wake-up settling, quiet / tone before RX_EN | 550 / 650 ns | at most 1000 ns (stretch 500, missed) | wake |
 | wake-up settling, 20 mismatch samples | 544 to 650 ns | at most 1000 ns | wake |
 | gain error 1 us after RX_EN | 0.007 dB | at most 0.5 dB | wake |
 | gain error, 20 mismatch samples | 0.005 to 0.010 dB | at most 0.5 dB | wake |
-| input 1 dB compression | 116 mVpp | at least 60 mVpp | p1db |
+| input 1 dB compression | 114 mVpp | at least 60 mVpp | p1db |
 | active power | 2.83 mW | at most 4.5 mW | power |
 | standby current of VDDA | 13.7 uA | at most 50 uA | power |
-| LNA phase margin | 51.9 deg | at least 45 deg | stab |
-| follower phase margin | 57.3 deg | at least 45 deg | stab |
+| LNA phase margin | 52.2 deg | at least 45 deg | stab |
+| follower phase margin | 58.0 deg | at least 45 deg | stab |
 | bias start-up, 1 us / 100 us ramp | 0.98 / 0 us | at most 10 us | startup |
-| echo gain, whole channel and sequencer | 18.57 dB | 16 to 20 dB | echo |
+| echo gain, whole channel and sequencer | 18.59 dB | 16 to 20 dB | echo |
 | model against transistors on wake-up | not built | at most 100 ns | model (pending) |
 | sequencer bench failures, unknown outputs after reset | not built | 0, 0 | seq (pending) |
 | flow violations, setup and hold slack | not built | 0, at least 0 ns | flow (pending) |

@@ -41,8 +41,7 @@ def cell(values):
     if not values:
         return "--"
     low, high = min(values), max(values)
-    text = f"{low:.4g}" if low == high else f"{low:.4g} / {high:.4g}"
-    return text
+    return f"{low:.4g}" if low == high else f"{low:.4g} / {high:.4g}"
 
 
 def bench_table(bench, runs):

@@ -55,3 +55,13 @@ def test_steps_with_soft_limiter_compress_where_expected():
     point = compression_point(inputs, outputs)
     # its fundamental falls 1 dB at 0.0356 V; the steps interpolate to 0.034
     assert 0.032 < point < 0.037
+
+
+def test_require_ready():
+    from measure import require_ready
+    ready = np.where(T > 2e-6, 1.8, 0.0)
+    require_ready(T, ready, 3e-6)
+    with pytest.raises(MeasureError):
+        require_ready(T, ready, 1e-6)
+    with pytest.raises(MeasureError):
+        require_ready(T, ready, 20e-6)

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, cycle_mean, load_table,  # noqa: E402
-                     plateaus, tone_amplitude)
+                     plateaus, require_ready, tone_amplitude)
 
 CARRIER = 7.5e6
 PERIOD = 1 / CARRIER
@@ -36,8 +36,7 @@ def main(folder):
     data = load_table(Path(folder) / "echo.dat", COLUMNS)
     t, out, bus = data["time"], data["v(OUT)"], data["v(ROWBUS)"]
     first, strong, recovery = bursts(t, data["v(env)"])
-    if np.interp(first[0], t, data["v(READY)"]) < 0.9:
-        raise MeasureError("READY is low when the first burst starts")
+    require_ready(t, data["v(READY)"], first[0])
 
     gain = burst_gain_db(t, out, bus, first[0])
     after = burst_gain_db(t, out, bus, recovery[0])

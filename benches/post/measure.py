@@ -133,6 +133,15 @@ def plateaus(t, v, min_length, rel_tol=1e-3):
     return found
 
 
+# ---------------------------------------------------------------- sequencer
+def require_ready(t, ready, at, level=0.9):
+    """Fails unless READY is above level (half of the lowest supply) at time at."""
+    if not t[0] <= at <= t[-1]:
+        raise MeasureError(f"{at:.4g} s lies outside the data")
+    if np.interp(at, t, ready) < level:
+        raise MeasureError(f"READY is low at {at * 1e6:.3f} us")
+
+
 # ---------------------------------------------------------------- compression
 def compression_point(inputs, outputs, drop_db=1.0):
     """Input amplitude at which the gain falls drop_db below its small-signal value.

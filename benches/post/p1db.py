@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, compression_point, load_table,  # noqa: E402
-                     plateaus, tone_amplitude)
+                     plateaus, require_ready, tone_amplitude)
 
 CARRIER = 7.5e6
 COLUMNS = ("time", "v(OUT)", "v(ROWBUS)", "v(READY)", "v(env)")
@@ -32,8 +32,9 @@ def main(folder):
     data = load_table(Path(folder) / "p1db.dat", COLUMNS)
     t = data["time"]
     steps = plateaus(t, data["v(env)"], min_length=0.8e-6)
-    if steps and max(data["v(READY)"]) < 0.5 * max(data["v(ROWBUS)"].max(), 1.0):
-        raise MeasureError("READY never rose")
+    if not steps:
+        raise MeasureError("no tone steps found")
+    require_ready(t, data["v(READY)"], steps[0][0])
     inputs, outputs = step_amplitudes(t, data["v(OUT)"], data["v(ROWBUS)"], data["v(env)"])
     point = compression_point(inputs, outputs)
     for bus, out in zip(inputs, outputs):

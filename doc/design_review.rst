@@ -87,7 +87,7 @@ The findings and their status are listed in the following table.
      - medium
      - The clock stops 0.6 us after RX_EN; both wake-ups share one transient.
      - ``signoff sim signoff/rx_row.toml wake --corner tt --samples 0``, timed:
-       43 s of CPU for one run holding both wake-ups (48.4 us of transient). Whole CI run (.ci/run on a clean clone, 8 cores): 3 min 2 s of wall time, 22 min of CPU.
+       43 s of CPU for one run holding both wake-ups (48.4 us of transient). Whole CI run (.ci/run on a clean clone, 8 cores): 2 min 44 s of wall time, 20 min of CPU.
      - closed
    * - 8
      - RX_EN falling after step 2 and rising one cycle later re-asserts the

@@ -55,7 +55,7 @@ xi6n  ee   el   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 * ---- bias from vbn ---------------------------------------------------------
 * source bias bp, 40 uA
 xcpb  nb   vbn  VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8     $ eight unit copies, slews bf in rst
-+ ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
++ ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 m=1
 xswb  bp   en   nb   VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1    $ en gate, drain side keeps the copy ratio
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xmbd  bp   bp   VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1     $ four units of mb1, gm/ID 11
@@ -73,11 +73,11 @@ xbyp  bp   ee   bf   VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1    $ takes bf 
 
 * cascode bias bc, 20 uA
 xcpc  nc   vbn  VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4       $ four unit copies
-+ ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
++ ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 xswc  bc   en   nc   VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1    $ en gate
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xmcb  bc1  bc1  VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.3 nf=2     $ mc replica at its quiescent density
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
++ ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 xrcb  bc1  bc   VSSA      sky130_fd_pr__res_high_po w=0.35 l=18      $ 18 k x 19 uA: node a 0.26 V under VDDA, room for xcpc at ss_cold
 xccb  bc   VDDA           sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ 1.0 pF, bc pole near 6 MHz
 xpuc  bc   en   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1  $ holds mc off asleep
@@ -110,19 +110,19 @@ xmxq  xq   xq   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 $ m2 densit
 
 * ---- follower loop ---------------------------------------------------------
 xmb1  a    bf   VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2    $ 60 units, 0.52 mA, vdsat 0.15 V, shared drains
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=30
++ ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 mult=1 m=30
 xm1   a    drvin OUTS OUTS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 $ 0.4 mA, gm/ID 16, area and current for noise
-+ ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
++ ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0.001812 nrs=0.001812 sa=0 sb=0 sd=0 mult=1 m=1
 xdw   OUTS VDDA           sky130_fd_pr__diode_pw2nd_05v5 area=336 perim=76  $ isolated p-well of xm1 to deep n-well, 14 x 24 um
 xmc   x    bc   a    VDDA sky130_fd_pr__pfet_01v8 w=44 l=0.3 nf=4    $ fold, 0.12 mA idle and up to 0.52 mA
-+ ad=6.38 as=9.57 pd=45.16 ps=67.74 nrd=0.0264 nrs=0.0264 sa=0 sb=0 sd=0 mult=1 m=1
++ ad=6.38 as=9.57 pd=45.16 ps=67.74 nrd=0.006591 nrs=0.006591 sa=0 sb=0 sd=0 mult=1 m=1
 xrx   x    VSSA VSSA      sky130_fd_pr__res_high_po w=0.69 l=13      $ 6.7 k, x linear down to 0 V
 
 * ---- output stage ----------------------------------------------------------
 xm2   OUT  x    VSSA VSSA sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6   $ pull-down, 0.5 mA idle, 4.4 mA peak
-+ ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
++ ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 mult=1 m=1
 xmp   OUT  p    VDDA VDDA sky130_fd_pr__pfet_01v8 w=132 l=0.18 nf=12 $ pull-up, 0.1 mA idle, L 0.18 for leakage asleep at ff_hot
-+ ad=19.14 as=22.33 pd=135.48 ps=158.06 nrd=0.0264 nrs=0.0264 sa=0 sb=0 sd=0 mult=1 m=1
++ ad=19.14 as=22.33 pd=135.48 ps=158.06 nrd=0.002197 nrs=0.002197 sa=0 sb=0 sd=0 mult=1 m=1
 xcc   p    y              sky130_fd_pr__cap_mim_m3_1 w=24 l=24       $ 1.2 pF, couples x to p with k about 0.85; bottom plate on y, not on the held gate
 * xrp keeps the gate load of mp off x above about 25 MHz, so the loop
 * crosses on m2 alone. A larger xrp delays the pull-up and costs compression.

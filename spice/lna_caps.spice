@@ -24,11 +24,10 @@ xcg8 fb VSSA sky130_fd_pr__cap_mim_m3_1 w=15.36 l=15.36 mult=1
 * Ccd 2 pF: thirty times the follower's input load
 xccd drvin out sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 mult=1
 
-* ---------------------------------------------------------------- wire loads
-* bottom plates (met3 to substrate, 2% of each MIM) and routes
-cw_plate plate VSSA 110f
-cw_out   out   VSSA 60f
-cw_inp   inp   VSSA 15f
-cw_fb    fb    VSSA 20f
-cw_drvin drvin VSSA 10f
+* ---------------------------------------------------------------- LNA compensation
+* Cc 0.5 pF on the LNA output: with the core extracted the loop crossed at
+* 89 MHz at ff_hot with 44.6 deg of margin; Cc brings the crossing to about
+* 65 MHz. Top plate on VSSA, so its bottom plate shares Ccd's on out.
+xcc VSSA out sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+
 .ends lna_caps

@@ -6,10 +6,11 @@
 .subckt rx_logic VDDD VSSD CLK RST_N RX_EN en pre_lna pre_drv connect READY
 
 * ---------------------------------------------------------------- inputs
-* Threshold fixed at half of 1.8 V with no band, so every input is 0 or 1.
+* Threshold at half of VDDD with no band, so every input is 0 or 1. The
+* bridges read VDDD from the parameter vddd, which every deck sets.
 ainputs [%vd(RX_EN VSSD) %vd(RST_N VSSD) %vd(CLK VSSD)]
 +       [rx_en_d rst_n_d clk_d] rx_logic_adc
-.model rx_logic_adc adc_bridge in_low=0.9 in_high=0.9
+.model rx_logic_adc adc_bridge in_low={vddd/2} in_high={vddd/2}
 
 * ---------------------------------------------------------------- sequencer
 * Model rx_seq_cosim is defined by the deck, because it holds the path of the
@@ -22,7 +23,7 @@ asequencer [rx_en_d rst_n_d clk_d]
 * ---------------------------------------------------------------- outputs
 aoutputs [ready_d connect_d pre_drv_d pre_lna_d en_d]
 +        [ready_a connect_a pre_drv_a pre_lna_a en_a] rx_logic_dac
-.model rx_logic_dac dac_bridge out_low=0 out_high=1.8 out_undef=0.9
+.model rx_logic_dac dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 +                              t_rise=1n t_fall=1n
 
 * Buffers restore the levels on VDDD and give each output a real drive

@@ -6,9 +6,9 @@
 * ---------------------------------------------------------------- transmission gate
 * 30 ohm at 0 V and ss_cold, 0.7 nV/rtHz
 xs_tgn plate connect ROWBUS VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2
-+ ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
++ ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 xs_tgp plate connect_b ROWBUS VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2
-+ ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
++ ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ---------------------------------------------------------------- clamps
 * Kept small: below 0 V an off clamp conducts and rectifies a strong echo.

@@ -1,5 +1,6 @@
 * ac.sp  small-signal gain and bandwidth, row bus to cable output
 * ============================================================================
+.include $ROOT/benches/cells.inc
 .include $ROOT/spice/rx_row.spice
 .include $ROOT/benches/element.inc
 

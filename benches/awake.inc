@@ -2,17 +2,19 @@
 * ============================================================================
 
 * ---------------------------------------------------------------- supplies
+* VDDD defaults to VDDA; the supply crossings set it apart
+.param vddd = {vdd}
 vdda VDDA 0 {vdd}
-vddd VDDD 0 {vdd}
+vddd VDDD 0 {vddd}
 
 * ---------------------------------------------------------------- clock, reset, enable
 * 50 ohm sources with 1 ns edges. Power-up counts as a reset, so RX_EN rises
 * after the hold, at 1.31 us; the clock stops 0.7 us after that.
-vclk  clk_src 0 pulse(0 {vdd} 5n 1n 1n 9n 20n 100)
+vclk  clk_src 0 pulse(0 {vddd} 5n 1n 1n 9n 20n 100)
 rclk  clk_src CLK 50
-vrst  rst_src 0 pwl(0 0 100n 0 101n {vdd})
+vrst  rst_src 0 pwl(0 0 100n 0 101n {vddd})
 rrst  rst_src RST_N 50
-vrxen rxen_src 0 pwl(0 0 1.31u 0 1.311u {vdd})
+vrxen rxen_src 0 pwl(0 0 1.31u 0 1.311u {vddd})
 rrxen rxen_src RX_EN 50
 
 xdut VDDA 0 VDDD 0 ROWBUS OUT CLK RST_N RX_EN READY rx_row

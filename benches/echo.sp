@@ -1,6 +1,7 @@
 * echo.sp  echo bursts through the whole channel after a real wake-up
 * ============================================================================
 
+.include $ROOT/benches/cells.inc
 .include $ROOT/spice/rx_row.spice
 .include $ROOT/spice/rx_logic.spice
 .include $ROOT/benches/logic.inc
@@ -17,6 +18,11 @@ venv env 0 pwl(0 0 3.000u 0 3.001u 0.03333 4.333u 0.03333 4.334u 0 5.000u 0
 becho drive 0 v = v(env) * sin(2 * pi * 7.5e6 * time)
 xel   ROWBUS drive pzt_element
 cbus  ROWBUS 0 4.5p
+
+* The level after the strong burst hangs on the charge of the floating nodes,
+* which the default reltol of 1e-3 leaves up to 12 mV off at OUT; at 1e-5 it
+* agrees within 0.6 mV with 1e-6 and a 0.25 ns step.
+.option reltol=1e-5
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 * noise.sp  input-referred noise at the row bus, 7.5 MHz
 * ============================================================================
+.include $ROOT/benches/cells.inc
 .include $ROOT/spice/rx_row.spice
 .include $ROOT/benches/element.inc
 

@@ -1,6 +1,7 @@
 * p1db.sp  input 1 dB compression at 7.5 MHz after a real wake-up
 * ============================================================================
 
+.include $ROOT/benches/cells.inc
 .include $ROOT/spice/rx_row.spice
 .include $ROOT/spice/rx_logic.spice
 .include $ROOT/benches/logic.inc

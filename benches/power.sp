@@ -1,6 +1,7 @@
 * power.sp  standby and active supply currents from one transient
 * ============================================================================
 
+.include $ROOT/benches/cells.inc
 .include $ROOT/spice/rx_row.spice
 .include $ROOT/spice/rx_logic.spice
 .include $ROOT/benches/logic.inc

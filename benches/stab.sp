@@ -1,5 +1,6 @@
 * stab.sp  loop gains of the LNA and the follower by Tian's probe
 * ============================================================================
+.include $ROOT/benches/cells.inc
 .include $ROOT/benches/element.inc
 
 * ---------------------------------------------------------------- supply and controls

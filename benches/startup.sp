@@ -1,5 +1,6 @@
 * startup.sp   bias start-up after a supply ramp
 * ============================================================================
+.include $ROOT/benches/cells.inc
 
 .csparam ramp_end = {ramp}
 .csparam run_end  = {ramp + 30u}

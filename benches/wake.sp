@@ -1,6 +1,7 @@
 * wake.sp  settling and gain after the least sleep, whole channel and sequencer
 * ============================================================================
 
+.include $ROOT/benches/cells.inc
 .include $ROOT/spice/rx_row.spice
 .include $ROOT/spice/rx_logic.spice
 .include $ROOT/benches/logic.inc
@@ -18,18 +19,20 @@
 * The clock runs in two trains and stops 0.6 us after each wake-up.
 
 * ---------------------------------------------------------------- supplies
+* VDDD defaults to VDDA; the supply crossings set it apart
+.param vddd = {vdd}
 vdda VDDA 0 {vdd}
-vddd VDDD 0 {vdd}
+vddd VDDD 0 {vddd}
 
 * ---------------------------------------------------------------- clock, reset, enable
 * 50 ohm sources with 1 ns edges
-vclk1 clk_src clk_mid pulse(0 {vdd} 5n 1n 1n 9n 20n 280)
-vclk2 clk_mid 0       pulse(0 {vdd} 25.005u 1n 1n 9n 20n 190)
+vclk1 clk_src clk_mid pulse(0 {vddd} 5n 1n 1n 9n 20n 280)
+vclk2 clk_mid 0       pulse(0 {vddd} 25.005u 1n 1n 9n 20n 190)
 rclk  clk_src CLK 50
-vrst  rst_src 0 pwl(0 0 100n 0 101n {vdd})
+vrst  rst_src 0 pwl(0 0 100n 0 101n {vddd})
 rrst  rst_src RST_N 50
-vrxen rxen_src 0 pwl(0 0 1.31u 0 1.311u {vdd} 4.01u {vdd} 4.011u 0 5.01u 0 5.011u {vdd}
-+                    27.31u {vdd} 27.311u 0 28.31u 0 28.311u {vdd})
+vrxen rxen_src 0 pwl(0 0 1.31u 0 1.311u {vddd} 4.01u {vddd} 4.011u 0 5.01u 0 5.011u {vddd}
++                    27.31u {vddd} 27.311u 0 28.31u 0 28.311u {vddd})
 rrxen rxen_src RX_EN 50
 
 * ---------------------------------------------------------------- element and echoes

@@ -53,6 +53,17 @@ def test_phase_margin_two_pole_known():
     assert margin == pytest.approx(51.8, abs=1.0)
 
 
+def test_phase_margin_ignores_a_whole_turn_below_the_crossing():
+    # the phase turns once more between 10 Hz and 1 kHz, so it unwraps 360 deg lower
+    freq = np.logspace(0, 10, 2001)
+    turn = 2 * math.pi * np.clip(np.log10(freq) - 1, 0, 2) / 2
+    s = 1j * freq
+    loop = 1000 / ((1 + s / 1e5) * (1 + s / 1e8)) * np.exp(-1j * turn)
+    margin, crossing = phase_margin(freq, loop)
+    assert crossing == pytest.approx(7.86e7, rel=0.02)
+    assert margin == pytest.approx(51.8, abs=1.0)
+
+
 def test_positive_feedback_fails():
     with pytest.raises(MeasureError):
         phase_margin(FREQ, -two_pole(1000, 1e5, 1e8))

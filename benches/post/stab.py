@@ -49,7 +49,10 @@ def phase_margin(freq, loop):
     m0, m1 = math.log10(magnitude[i]), math.log10(magnitude[i + 1])
     share = m0 / (m0 - m1)
     crossing_phase = phase[i] + share * (phase[i + 1] - phase[i])
-    return 180 + crossing_phase, 10 ** (x0 + share * (x1 - x0))
+    # A lossless resonance of the DC feeds below 10 Hz flips the phase by 180 deg
+    # at once, and the unwrapping can count such flips as a whole turn.
+    margin = (crossing_phase + 360) % 360 - 180
+    return margin, 10 ** (x0 + share * (x1 - x0))
 
 
 def loop_from_files(vrun_path, irun_path):

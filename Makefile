@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise stab startup wake p1db power echo
 CORNER  ?= tt
 
-.PHONY: all rtl sizing test unit seq signoff pending docs $(BENCHES)
+.PHONY: all rtl sizing layout test unit seq signoff pending docs crossings $(BENCHES)
 
-all: rtl sizing
+all: rtl sizing layout
 
 # ---------------------------------------------------------------- logic
 rtl: build/rtl/rx_sequencer_cosim.vvp
@@ -21,6 +21,10 @@ build/rtl/rx_sequencer_cosim.vvp: rtl/rx_sequencer_cosim.sv rtl/rx_sequencer.sv
 build/rtl/restart_tb.vvp: tests/seq/restart_tb.sv rtl/rx_sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s restart_tb -o $@ $^
+
+# ---------------------------------------------------------------- layout
+layout:
+	$(PYTHON) layout/lna.py build/gds
 
 # ---------------------------------------------------------------- sizing
 sizing:
@@ -34,7 +38,7 @@ unit:
 seq: build/rtl/restart_tb.vvp
 	vvp -n build/rtl/restart_tb.vvp
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -50,6 +54,15 @@ docs:
 	$(PYTHON) scripts/figures.py build/signoff/rx_row/spec doc/figures.rst
 	$(PYTHON) scripts/plots.py build/signoff/rx_row/spec doc/plots
 
+# ---------------------------------------------------------------- crossed corners, outside CI
+CROSSINGS := ss_1v98_cold ss_1v98_hot ff_1v62_hot ff_1v62_cold ss_hot_rc_low ss_cold_rc_low \
+             ff_hot_rc_high ff_cold_rc_high sf_cold fs_cold sf_hot fs_hot
+comma    := ,
+
+crossings: rtl layout
+	signoff sim signoff/crossed/rx_row.toml ac stab startup wake p1db noise \
+	    --corner $(subst $(eval) ,$(comma),$(strip $(CROSSINGS))) --samples 0 -j 4 --out build/crossings
+
 # ---------------------------------------------------------------- one bench at one corner
-$(BENCHES): rtl
+$(BENCHES): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -49,10 +49,11 @@ test: rtl unit seq
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# datasheet tables and curves from the last whole sign-off run
-docs:
+# datasheet tables and curves from the last whole sign-off run, and the drawn core
+docs: layout
 	$(PYTHON) scripts/figures.py build/signoff/rx_row/spec doc/figures.rst
 	$(PYTHON) scripts/plots.py build/signoff/rx_row/spec doc/plots
+	$(PYTHON) scripts/layout_plot.py build/gds doc/plots/layout.png
 
 # ---------------------------------------------------------------- crossed corners, outside CI
 CROSSINGS := ss_1v98_cold ss_1v98_hot ff_1v62_hot ff_1v62_cold ss_hot_rc_low ss_cold_rc_low \

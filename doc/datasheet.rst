@@ -2,11 +2,13 @@
 rx_row row receive channel datasheet
 =====================================
 
-rx_row amplifies the echo of one row of a 7.5 MHz PZT matrix by 18.5 dB and
-drives 300 pF of cable. It sleeps at 13.7 uA between receive phases and settles
-within 0.68 us of RX_EN. Every figure here comes from the schematic, simulated
-with junction areas and estimated wire loads in the whole sign-off run of
-``signoff/rx_row.toml`` (``signoff run``); no layout is extracted yet, and no
+rx_row amplifies the echo of one row of a 7.5 MHz PZT matrix by 18.3 dB and
+drives 300 pF of cable. It sleeps at 13.8 uA between receive phases and settles
+within 0.67 us of RX_EN. Every figure here comes from the whole sign-off run of
+``signoff/rx_row.toml`` (``signoff run``), with the LNA core, its capacitors and
+the reset switches extracted from their layout (capacitance only), and the
+input switch, the bias generator, the cable driver and the routes between the
+cells simulated as schematic with junction areas and estimated wire loads. No
 figure comes from the behavioural model, which is not built yet.
 
 1 Operation
@@ -16,8 +18,10 @@ While RX_EN is low the channel is asleep. The bias generator runs, the LNA and
 the follower carry no current, the bus and the input plate are clamped to VSSA,
 and reset switches hold inp and fb at vcmi (VDDA/6), the LNA output at vmid
 (VDDA/2) and the follower's input at vdrv (3/4 VDDA). No precharge switch
-carries DC current. A rising RX_EN starts the sequence below, counted in 20 ns
-cycles after two synchroniser stages.
+carries DC current. The PMOS path of the drvin switch is a series pair whose
+device on drvin sits in a well tied to drvin, so a strong echo, which lifts
+drvin above VDDA, forward-biases no junction on it. A rising RX_EN starts the
+sequence below, counted in 20 ns cycles after two synchroniser stages.
 
 The wake-up steps are listed in the following table.
 
@@ -43,27 +47,29 @@ The characteristics at the typical corner (1.80 V, 27 C) are listed in the
 following table; noise is taken at 85 C. The range over the five corners
 (1.62 to 1.98 V, 0 to 85 C, slow and fast process) is given beside it.
 
-================================== ================ ====================== ==========
-Parameter                          tt               Five corners           Limit
-================================== ================ ====================== ==========
-Gain at 7.5 MHz, bus to OUT        18.51 dB         18.40 to 18.59 dB      16 to 20
--3 dB bandwidth                    74.7 MHz         59.5 to 92.3 MHz       >= 12
-Input noise at 7.5 MHz, 85 C       6.84 nV/rtHz     6.55 to 7.17 nV/rtHz   <= 9
-Wake-up settling, quiet            550 ns           538 to 550 ns          <= 1000
-Wake-up settling, tone before      650 ns           642 to 675 ns          <= 1000
-Gain error 1 us after RX_EN        0.007 dB         0.007 to 0.012 dB      <= 0.5
-Input 1 dB compression             114 mVpp         88 to 137 mVpp         >= 60
-Active power                       2.83 mW          (tt only)              <= 4.5
-Standby current, VDDA              13.7 uA          (tt only)              <= 50
-LNA phase margin                   52.2 deg         50.7 to 53.7 deg       >= 45
-Follower phase margin              58.0 deg         55.9 to 61.4 deg       >= 45
-Bias start-up, 1 us ramp           0.98 us          0.37 to 2.49 us        <= 10
-Echo gain, whole channel           18.59 dB         18.41 to 18.69 dB      16 to 20
-================================== ================ ====================== ==========
+==================================== ================ ====================== ==========
+Parameter                            tt               Five corners           Limit
+==================================== ================ ====================== ==========
+Gain at 7.5 MHz, bus to OUT          18.29 dB         18.18 to 18.36 dB      16 to 20
+-3 dB bandwidth                      74.8 MHz         55.1 to 101.4 MHz      >= 12
+Input noise at 7.5 MHz, 85 C         6.15 nV/rtHz     5.81 to 6.57 nV/rtHz   <= 9
+Wake-up settling, quiet              544 ns           538 to 544 ns          <= 1000
+Wake-up settling, tone before        642 ns           533 to 667 ns          <= 1000
+Gain error 1 us after RX_EN          0.009 dB         0.008 to 0.010 dB      <= 0.5
+Input 1 dB compression               176 mVpp         131 to 212 mVpp        >= 60
+Active power                         3.14 mW          (tt only)              <= 4.5
+Standby current, VDDA                13.8 uA          (tt only)              <= 50
+LNA phase margin                     61.0 deg         58.3 to 63.4 deg       >= 45
+Follower phase margin                62.0 deg         59.3 to 65.4 deg       >= 45
+Bias start-up, 1 us ramp             0.98 us          0.37 to 2.49 us        <= 10
+Echo gain, whole channel             18.34 dB         18.20 to 18.45 dB      16 to 20
+Output shift after a 1 Vpp echo      1.8 mV           1.4 to 2.5 mV          within 10
+==================================== ================ ====================== ==========
 
-Under 20 fixed-seed mismatch samples at tt the wake-up settles in 544 to 650 ns
-and the gain error is 0.005 to 0.010 dB. Every figure of every bench at every
-corner is in figures.rst.
+Under 20 fixed-seed mismatch samples at tt the wake-up settles in 544 to 642 ns
+and the gain error is 0.007 to 0.011 dB. With VDDD and VDDA at opposite ends of
+their range the echo gain is 18.21 to 18.45 dB. Every figure of every bench at
+every corner is in figures.rst.
 
 3 Curves
 ========
@@ -82,12 +88,32 @@ wake-up (p1db bench, tt):
 
 .. image:: plots/compression.png
 
-4 Known limitations
+4 Drawn core
+============
+
+lna_core, lna_caps and precharge are drawn by layout/lna.py (``make layout``).
+The input pair is a common-centroid quad with dummies in an n-well tied to tail,
+and the tail device sits in a VDDA well of its own. Cf and the eight Cg units
+form a 3 x 3 common-centroid array with Cf in the centre and a ring of dummy
+units, with Cin, Ccd and Cc beside it. The inp and fb switches are translated
+copies of each other. The areas are listed in the following table.
+
+=========== ============= ==================
+Cell        Area (um2)    Size (um)
+=========== ============= ==================
+lna_core    5917          43.3 x 136.5
+lna_caps    12245         139.9 x 87.6
+precharge   198           14.9 x 13.3
+=========== ============= ==================
+
+The drawn cells, left to right (scripts/layout_plot.py, ``make docs``):
+
+.. image:: plots/layout.png
+
+5 Known limitations
 ===================
 
-After a 1 Vpp echo the output stays 104 mV low at ff_hot and 19 mV low at
-ss_hot until the next sleep, because the follower's input rises above VDDA and
-the junction of its precharge switch conducts (echo bench). The wake-up misses
-the 500 ns stretch aim at every corner. The behavioural model, the sequencer's
-self-checking bench and flow, the layout of the LNA and its capacitors, and the
-planted faults are not built yet; they stand in signoff/pending.
+The wake-up misses the 500 ns stretch aim at every corner. The behavioural
+model, the sequencer's self-checking bench and flow, and two of the four
+planted faults are not built yet; they stand in signoff/pending. The input
+switch, the bias generator, the cable driver and the top level are not drawn.

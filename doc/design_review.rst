@@ -6,8 +6,10 @@ The plan was read before any design work by reviewers who had no part in it and
 had only the requirements and the plan. They worked concrete cases by hand from the
 kit's model files, and a second reading added one case on the sequencer's
 inputs. Each finding is a row below with its failing case, its severity, the fix
-now in the design, and the run that covers it. Figures come from the schematic in
-the whole sign-off run of ``signoff/rx_row.toml`` unless the row names another run.
+now in the design, and the run that covers it. Figures come from the whole
+sign-off run of ``signoff/rx_row.toml``, with lna_core, lna_caps and precharge
+extracted from their layout and the other cells schematic, unless the row names
+another run.
 
 1 Findings
 ==========
@@ -34,8 +36,10 @@ The findings and their status are listed in the following table.
        only when ``pre_lna`` falls; the left branch, tail and sinks turn on with
        ``en``. The out switch is an lvt NMOS with a PMOS.
      - Wake bench: LNA output minus VMID just before ``pre_lna`` falls,
-       -0.17 to -0.05 mV over the five corners, -0.08 to -0.05 mV over 20 samples at tt; VMID's largest excursion within 1 us of RX_EN, 3.4 to 6.5 mV over the corners, 6.3 to 6.8 mV over the samples.
-       p1db after a real wake at ss_cold: 89.8 mVpp.
+       -0.26 to -0.03 mV over the five corners, -0.08 to -0.04 mV over 20
+       samples at tt; VMID's largest excursion within 1 us of RX_EN, 4.7 to
+       7.4 mV over the corners, 6.7 to 8.2 mV over the samples. p1db after a
+       real wake at ss_cold: 137.3 mVpp.
      - closed
    * - 2
      - After ``connect`` the bus, element and plate have no DC path: a strong
@@ -44,42 +48,52 @@ The findings and their status are listed in the following table.
        step.
      - high
      - Rbus, a 20 kohm res_high_po from ROWBUS to VSSA (tau near 200 ns).
-     - Wake bench with a tone from before RX_EN: settled in 642 to 675 ns over the corners. Echo
-       bench, 60 mVpp burst 2 us after a 1 Vpp burst: gain 17.7 to 18.6 dB against 18.4 to 18.7 dB for the first burst,
-       output level 0.5 mV at tt but -104.2 mV at ff_hot and -18.7 mV at ss_hot (see section 2) from its level before the strong burst.
-     - closed for the bus; the output shift at the hot corners is a new finding
+     - Wake bench with a tone from before RX_EN: settled in 533 to 667 ns
+       over the corners. Echo bench, 60 mVpp burst 2 us after a 1 Vpp burst:
+       gain 18.20 to 18.57 dB (strong_echo_gain) against 18.20 to 18.45 dB
+       for the first burst; output level 1.4 to 2.5 mV from its level before
+       the strong burst (strong_echo_recovery, row 12).
+     - closed
    * - 3
      - The noise shares of the first plan need overdrives that 1.62 V cannot
        bias, and the plan had no flicker term.
      - medium
      - Single-ended conversion in the NMOS sinks (L = 2 um), pair at 2 x
        0.35 mA. The sinks were later moved to gm/ID 7 (design notes 1.4).
-     - ``make sizing``: vds minus vdsat of every LNA device at ss_cold with the
-       output at 0.44 V and 1.18 V, smallest 56 mV (the LNA's output-side source at 1.18 V). Noise bench at 85 C
-       with its per-device summary: 6.84 (tt), 7.17 (ss_hot) and 6.55 nV/rtHz (ff_hot); the sinks give 3.2 to 3.5 nV/rtHz each and the input devices 2.1 to 2.4.
+     - ``make sizing`` (schematic): vds minus vdsat of every LNA device at
+       ss_cold with the output at 0.44 V and 1.18 V, smallest 55 mV (the
+       LNA's output-side source at 1.18 V). Noise bench at 85 C with its
+       per-device summary: 6.15 (tt), 6.57 (ss_hot) and 5.81 nV/rtHz (ff_hot);
+       Rbus gives 2.8 nV/rtHz and each folding sink 2.7 at tt.
      - closed
    * - 4
      - The follower loses 1.3 to 1.6 dB to body effect.
      - medium
      - Follower input nfet in an isolated p-well with its body on its source.
-     - ac bench, drvin to OUT at 7.5 MHz at every corner: -0.040 to +0.023 dB. Gain row at
-       ss_hot and ff_cold: 18.55 dB at ss_hot and 18.43 dB at ff_cold.
+     - ac bench, drvin to OUT at 7.5 MHz at every corner: -0.055 to
+       +0.003 dB. Gain row: 18.33 dB at ss_hot and 18.20 dB at ff_cold.
      - closed
    * - 5
      - A halved tail and a missing precharge switch cannot flip their rows.
      - high
-     - The out precharge switch left out is aimed at echo_typical; the folding
-       sinks at half their ratio at gain and the model.
-     - The faults check. The faults are not planted yet; they stand in the
+     - The out precharge switch left out is aimed at echo_corners (row 10);
+       the folding sinks at half their ratio at gain and the model.
+     - The faults check: fault_out_precharge moves echo_corners to 9.46 dB at
+       ss_hot. The sink-mirror fault comes with the model and stands in the
        pending list.
-     - open
+     - open for the sink-mirror fault
    * - 6
      - The 1 GH DC feeds resonate with the capacitors near 2 to 7 Hz, where a
        sweep from 1 Hz reads a spike as bandwidth and a margin at 7 Hz.
      - medium
      - Sweeps from 10 kHz, bandwidth against the gain at 1 MHz, margin at the
        highest 0 dB crossing.
-     - ac and stab from 1 Hz and from 10 kHz at every corner: bandwidth 59.5 to 92.3 MHz and margins 50.7 to 61.4 deg, the same from both starts, because every feed resonance lies below 10 Hz and the figures are read far above it.
+     - ac and stab from 1 Hz and from 10 kHz at every corner: bandwidth 55.1
+       to 101.4 MHz and margins 58.3 to 65.4 deg, the same from both starts,
+       because every feed resonance lies below 10 Hz and the figures are read
+       far above it. A feed resonance once unwrapped the 1 Hz figure by a
+       whole turn (404.6 deg at ff_hot), so the margin is now folded into one
+       turn.
      - closed
    * - 7
      - Two 20 us wake transients with a running 50 MHz clock, at every corner
@@ -87,7 +101,11 @@ The findings and their status are listed in the following table.
      - medium
      - The clock stops 0.6 us after RX_EN; both wake-ups share one transient.
      - ``signoff sim signoff/rx_row.toml wake --corner tt --samples 0``, timed:
-       43 s of CPU for one run holding both wake-ups (48.4 us of transient). Whole CI run (.ci/run on a clean clone, 8 cores): 2 min 44 s of wall time, 20 min of CPU.
+       153 s of CPU for one run holding both wake-ups (48.4 us of transient)
+       with the core extracted, of which about 9 s is the extraction, against
+       78 s on the schematic. The echo bench runs at reltol 1e-5 and takes
+       about 100 s. Whole CI run (.ci/run on a clean clone, 8 cores):
+       CI_WALL.
      - closed
    * - 8
      - RX_EN falling after step 2 and rising one cycle later re-asserts the
@@ -127,18 +145,21 @@ These were found while building the channel and are kept with the design notes.
        2 nV/rtHz share.
      - low
      - None: 32 kohm would meet the share but slow the bus restore, and the
-       channel meets the noise limit with 1.8 nV/rtHz to spare.
+       channel meets the noise limit with 2.4 nV/rtHz to spare.
      - Noise bench summary at the three 85 C corners.
    * - A 1 Vpp echo clips the LNA output at both rails. Ccd carries the swing to
-       drvin, which rises 0.3 V above VDDA and forward-biases the drain junction
-       of the PMOS precharge switch on drvin. drvin loses charge, and the output
-       stays 104 mV low after the echo at ff_hot (19 mV at ss_hot) until the next
-       sleep.
+       drvin, which rises 0.35 V above VDDA and forward-biases the drain
+       junction of the PMOS precharge switch on drvin. drvin loses charge, and
+       the output stays 104 mV low after the echo at ff_hot (19 mV at ss_hot)
+       until the next sleep. Every later echo of a frame rides on the shift.
      - medium
-     - Open. vdrv sits at 3/4 of VDDA for the follower's headroom, which leaves
-       drvin only 0.25 VDDA above its level. A well-switched PMOS or a lower
-       vdrv with a follower that works from it is needed.
-     - Echo bench, recovery_offset_mv: -104.2 mV at ff_hot.
+     - The PMOS path is two devices in series, the one on drvin in a well tied
+       to drvin and at L = 0.5 um (design notes 1.16). The echo bench runs at
+       reltol 1e-5, where the level agrees within 0.6 mV with tighter runs
+       (design notes 1.17).
+     - strong_echo_recovery, a row of the project's own: 1.4 to 2.5 mV over
+       the corners, 2.2 to 2.5 mV at the supply crossings; strong_echo_gain
+       18.20 to 18.57 dB.
    * - In the channel the follower's phase margin was 39 deg at ff_hot: drvin
        sees Ccd in series with the LNA's rising output impedance, and the
        follower's Cgs couples OUT back into it.
@@ -146,4 +167,137 @@ These were found while building the channel and are kept with the design notes.
      - A resistor isolates the pull-up's coupled gate from the x node, the x
        node and the fold run at lower impedance, and the noise filter on the
        follower's current source is bypassed during wake-up.
-     - stab bench: 55.9 to 61.4 deg over the corners.
+     - stab bench: 59.3 to 65.4 deg over the corners.
+
+3 Review of the drawn core
+==========================
+
+The plan for the drawn core was read in the same way before it was built,
+and four cases were found, rows 10 to 13. Rows 14 to 16 were found by
+extraction, and section 4 gives the crossed corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 25 30 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (figure)
+     - Status
+   * - 10
+     - With the LNA output's precharge switch left out, echo_typical still
+       passes at tt (18.0 dB on the schematic), because lna_core holds its
+       output branch off while ``pre_lna`` is high. Once precharge is drawn,
+       a patch to its schematic alone reaches no simulation.
+     - high
+     - The fault patches the layout script and the schematic alike, rebuilds
+       the GDS (build = "make layout") and is aimed at echo_corners.
+     - Faults check of rx_row.toml: echo_corners falls to 9.46 dB at ss_hot
+       with the switch left out and the cell extracted.
+     - closed
+   * - 11
+     - A precharge configuration judged on wake_settle alone passes a cell
+       without its out switch: the LNA output minus VMID at release moves to
+       -110 to -266 mV, and wake_settle stays near 540 to 680 ns.
+     - medium
+     - precharge.toml adds out_release, a row of the project's own: the LNA
+       output minus VMID just before ``pre_lna`` falls, within 20 mV.
+     - ``signoff run signoff/precharge.toml``: out_release -0.22 to -0.03 mV
+       over the corners; its faults check with the out switch left out gives
+       -533 to -325 mV.
+     - closed
+   * - 12
+     - One n-well for the input quad and the tail device shorts tail to VDDA,
+       or leaves the tail device with the wrong body.
+     - medium
+     - The quad and its dummies sit in an n-well tied to tail; the tail device
+       sits in a VDDA well of its own.
+     - lvs of lna_core (match), and its faults check: fault_centroid, two
+       fingers of the quad wired to the other device, fails lvs.
+     - closed
+   * - 13
+     - ac, noise and stab drive ``en`` and ``connect`` from {vdd} and the
+       precharge controls from 0 V, and startup has no sequencer, so a
+       crossing of VDDD against VDDA changes nothing on those benches. The
+       logic bridge drove the buffers to 1.8 V whatever VDDD was.
+     - medium
+     - The crossings run on the echo bench, which carries the sequencer and
+       its kit buffers, with VDDD from the parameter vddd (default {vdd}).
+       The bridges' levels and thresholds follow vddd, and the bench's clock,
+       reset and enable swing to VDDD.
+     - echo_vddd_low (VDDD 1.62 V, VDDA 1.98 V at ff_hot and ff_cold):
+       18.21 to 18.22 dB; echo_vddd_high (VDDD 1.98 V, VDDA 1.62 V at ss_hot
+       and ss_cold): 18.42 to 18.45 dB.
+     - closed
+   * - 14
+     - With lna_core extracted, the active power rose from 2.83 to 3.06 mW.
+       nrd and nrs of every multi-finger device were set for one finger, so
+       the schematic carried about 18 ohm in each source and drain of the
+       pair and the tail.
+     - medium
+     - nrd and nrs are 0.29/W in every cell (design notes 1.18). Schematic
+       and extraction now agree within 0.2% on power.
+     - Power bench at tt: 3.133 mW on the schematic, 3.139 mW extracted.
+     - closed
+   * - 15
+     - With the three cells extracted and the diffusion resistance set right,
+       the LNA's phase margin fell to 44.6 deg at ff_hot (50.7 deg on the
+       schematic with estimated wire loads), below the 45 deg limit.
+     - high
+     - Cc, a 0.5 pF MIM from the LNA output to VSSA in lna_caps, lowers the
+       crossing from 89 to 67 MHz at ff_hot (design notes 1.19).
+     - lna_stability: 58.3 to 63.4 deg over the corners; 56.6 deg at ff_hot in
+       the lna_core configuration. Bandwidth 55.1 MHz at ss_cold.
+     - closed
+
+   * - 16
+     - Extraction adds capacitance to every node of the drawn cells, which
+       could take the LNA's margin or the wake-up past their limits.
+     - medium
+     - None needed. Extraction lowers the bandwidth and adds capacitance on
+       the LNA output, which raises both margins.
+     - The whole run against ``signoff sim signoff/rx_row.toml ac noise stab
+       startup wake p1db power echo --schematic`` on the same circuit: LNA
+       margin 56.4 to 58.3 deg at ff_hot, follower margin 57.9 to 59.3 deg,
+       wake-up 666.7 ns at ss_cold in both and 641.7 ns over the samples in
+       both, gain error 1 us after RX_EN 0.0105 to 0.0099 dB, bandwidth 59.3 to
+       55.1 MHz at ss_cold, noise 6.45 to 6.57 nV/rtHz at ss_hot, echo gain
+       18.42 to 18.34 dB at tt.
+     - closed
+
+4 Crossed corners
+=================
+
+Each bench that carries a block's function (ac, stab, startup at both ramps,
+wake, p1db, and noise where hot) was run once at twelve crossings of the
+specification's ranges by ``make crossings`` (signoff/crossed/rx_row.toml):
+slow process at 1.98 V, fast process at 1.62 V, each hot and cold; slow
+process with low resistors and capacitors and fast process with high ones,
+each hot and cold; and the skewed processes sf and fs at 1.62 V cold and at
+1.98 V hot. The two crossings of VDDD against VDDA are row 13.
+
+The crossings were run twice: on the schematic with estimated wire loads,
+before rows 14 and 15 were mended, and on the final circuit with the core
+extracted.
+No binding row failed at any crossing in either run, so none needed a fix or a
+row of its own. The wake-up misses the 500 ns stretch aim there too, as at the
+locked corners. The worst figures of the run on the extracted core are listed
+in the following table.
+
+================================ ============== ====================== =====================
+Row                              Worst          Crossing               Range
+================================ ============== ====================== =====================
+gain (16 to 20 dB)               18.17 dB       ff_1v62_hot            18.17 to 18.35 dB
+bandwidth (at least 12 MHz)      58.2 MHz       sf_cold                58.2 to 82.1 MHz
+noise at 85 C (at most 9)        6.39 nV/rtHz   ff_hot_rc_high         6.00 to 6.39 nV/rtHz
+wake_settle (at most 1000 ns)    658 ns         sf_cold                456 to 658 ns
+wake_gain (at most 0.5 dB)       0.011 dB       fs_cold                0.005 to 0.011 dB
+compression (at least 60 mVpp)   136 mVpp       ss_hot_rc_low          136 to 194 mVpp
+lna_stability (at least 45 deg)  56.9 deg       ss_hot_rc_low          56.9 to 66.0 deg
+driver_stability (at least 45)   60.0 deg       sf_hot                 60.0 to 64.8 deg
+bias_startup (at most 10 us)     1.91 us        ss_hot_rc_low, 1 us    0 to 1.91 us
+================================ ============== ====================== =====================
+
+

@@ -117,15 +117,56 @@ sink to 37 mV. The listing now runs on bias_gen itself, the LNA's cascode
 reference resistor is 27 kohm and the follower's 18 kohm, and every sized
 device keeps at least 56 mV at ss_cold.
 
-1.16 Output shift after a strong echo (open)
---------------------------------------------
+1.16 Output shift after a strong echo
+-------------------------------------
 A 1 Vpp echo clips the LNA output at both rails, and Ccd carries the swing to
-drvin, which rises 0.3 V above VDDA. The drain junction of the PMOS precharge
-switch on drvin then conducts into its n-well, drvin loses charge, and OUT stays
-104 mV low after the echo at ff_hot (echo bench, recovery_offset_mv) until the
-next sleep. vdrv at 3/4 of VDDA leaves drvin only 0.25 VDDA of room above its
-level. Not fixed yet: a PMOS switch with a switched well, or a lower vdrv with a
-follower that works from it, is needed.
+drvin, which rose 0.35 V above VDDA. The drain junction of the PMOS precharge
+switch on drvin then conducted into its VDDA well, drvin lost charge, and OUT
+stayed 104 mV low after the echo at ff_hot (echo bench, recovery_offset_mv)
+until the next sleep.
+
+A well that was tied to VDDA asleep and left floating awake cut the shift only
+to 75 mV, because the drain junction's capacitance to that well pumped charge
+out of drvin on every cycle. The PMOS path is now two devices in series. The
+one on drvin sits in a well of its own, tied to drvin, and the node between the
+two floats awake, so no junction on drvin is forward biased at any swing. With
+that device at L = 0.15 um its channel still carried 41 fC out of drvin while
+drvin stood 0.38 V above its gate (ff_hot, current probes in a scratch deck).
+At L = 0.5 um it carries 0.3 fC, and in the whole sign-off run with the core
+extracted the shift is 1.4 to 2.5 mV over the corners and 2.2 to 2.5 mV at the
+supply crossings.
+
+1.17 Strong-echo level set by the integration tolerance
+-------------------------------------------------------
+The level after the strong burst first read 7.6 mV at tt and 13.1 mV at
+ff_cold, and moved by up to 10 mV with the time step and the method. The
+floating nodes inp, fb and drvin hold their level as charge, and the LNA turns
+an error of 1 fC on fb into 2 mV at its output. At the default reltol of 1e-3
+the integration error is of that order. At 1e-5 the level agrees within
+0.6 mV with a run at 1e-6 and a 0.25 ns step (at tt 1.0 to 1.6 mV, at ff_cold
+about 1.7 mV), so the echo bench runs at 1e-5 and takes about four times as
+long.
+
+1.18 Diffusion resistance of the multi-finger devices
+-----------------------------------------------------
+With lna_core extracted, the active power rose from 2.83 to 3.06 mW (power
+bench, tt), and all of it came from lna_core. Every device with more than one
+finger had nrd and nrs set for one finger, 0.29/(W/nf), and the model applies
+them to the whole device, so the pair and the tail carried about 18 ohm in
+each source and drain, which Magic's extraction does not give. The mirrors
+ran 10 to 15% short on the schematic. nrd and nrs are now 0.29/W in every
+cell, and schematic and extraction agree within 0.2% on power (3.13 against
+3.14 mW). The larger currents raised the LNA's loop gain, see 1.19.
+
+1.19 LNA phase margin after extraction
+--------------------------------------
+With the three cells extracted and the diffusion resistance set right, the LNA
+loop crossed 0 dB at 89 MHz at ff_hot with 44.6 deg of margin, against 50.7
+deg on the schematic with estimated wire loads (stab bench). The loop had
+gained gm in the pair and lost the damping of the false source resistance.
+A 0.5 pF MIM from the LNA output to VSSA (Cc in lna_caps) moves the crossing
+to about 65 MHz, and the margin is 58 to 63 deg over the corners. The
+bandwidth is still 55 MHz at ss_cold and the gain moved by less than 0.1 dB.
 
 2 Sequencer and benches
 =======================
@@ -172,3 +213,45 @@ The follower's pull-up gate has no DC path while awake, so the operating point
 of the small-signal benches left it undefined, and the stab bench gave 30 deg.
 The ac, noise and stab benches now add a 1 GH feed from its replica level, as
 they do for the other held nodes.
+
+3 Layout
+========
+
+3.1 Magic counts met4 over a MIM as capacitance
+-----------------------------------------------
+The first capacitor array covered each MIM with a met4 plate, and extraction
+gave 180 fF from fb to VSSA instead of a few tens. Magic keeps capm on a plane
+of its own and does not let it shield met4 from the met3 bottom plate, so it
+adds the met4 to met3 overlap (84 aF/um2) across every capacitor, which cannot
+exist in silicon. The top plates are now tapped by via3 columns under narrow
+met4 straps, and fb carries 30.5 fF to VSSA. The same strap sits on every
+unit, so the remainder mostly cancels in the ratio of Cg to Cf.
+
+3.2 Shorts through the met3 tracks of lna_core
+----------------------------------------------
+The first LVS of lna_core shorted vg_tail to ref_t and cn_r to VSSA. A
+vertical met3 track was joined to every wire of its net that it crossed, and
+two tracks at one x position in the upper and lower halves took each other's
+wires. Each track now joins only the wires within a given height range.
+
+3.3 Dummies that were not dropped
+---------------------------------
+LVS counted extra devices in the m5/m6 and m7/m8 rows, because a dummy is
+dropped only when its gate and both its diffusions are on one net, and these
+had their gates on VSSA or VDDA. The m7/m8 dummies now have their gates on
+src_l, their outer diffusion. m5 and m6 have no dummies, because a shorted
+dummy there would hang its gate capacitance on a folding node.
+
+3.4 via2 enclosure at the ends of the precharge tracks
+------------------------------------------------------
+The first DRC of precharge found five met3 enclosures of via2 under 0.065 um
+(m3.4 in KLayout, met3.4 in Magic), where a met3 track ended at the edge of
+the strap that it landed on. Each track now runs half its width past its
+outermost via.
+
+3.5 A notch in the out bottom plate
+-----------------------------------
+Cc first had a met3 plate of its own height beside Ccd's, and KLayout reported
+capm.2b (1.2 um between bottom plates) at the notch between the two. The out
+plate now runs the full height of Ccd under both capacitors.
+

@@ -145,13 +145,18 @@ def via(cell, x, y, bottom, top):
                 box(cell, METAL_LAYER[below], x - side, y - side, x + side, y + side)
 
 
+def _contacts(start, end):
+    """First position and span of the licon cuts that fit centred between start and end."""
+    count = int((end - start + LICON_SPACE) / (LICON + LICON_SPACE) + 1e-6)
+    span = count * (LICON + LICON_SPACE) - LICON_SPACE
+    return snap((start + end - span) / 2), count, span
+
+
 def contact_column(cell, x, y0, y1):
     """Contacts down a diff or tap stripe centred on x, li over them; returns the li box."""
-    count = int((y1 - y0 + LICON_SPACE) / (LICON + LICON_SPACE) + 1e-6)
+    bottom, count, span = _contacts(y0, y1)
     if count < 1:
         raise ValueError(f"no contact fits between {y0} and {y1}")
-    span = count * (LICON + LICON_SPACE) - LICON_SPACE
-    bottom = snap((y0 + y1 - span) / 2)
     left = snap(x - LICON / 2)
     for index in range(count):
         y = bottom + index * (LICON + LICON_SPACE)
@@ -307,9 +312,7 @@ def tap(cell, polarity, x0, y0, x1, y1, metal=True, reach=0.0):
 
 
 def _contact_line(cell, x0, x1, y):
-    count = int((x1 - x0 + LICON_SPACE) / (LICON + LICON_SPACE) + 1e-6)
-    span = count * (LICON + LICON_SPACE) - LICON_SPACE
-    left = snap((x0 + x1 - span) / 2)
+    left, count, _span = _contacts(x0, x1)
     bottom = snap(y - LICON / 2)
     for index in range(count):
         xc = left + index * (LICON + LICON_SPACE)

@@ -82,9 +82,11 @@ def main(spec_root="build/signoff/rx_row/spec", out="doc/figures.rst"):
         "=========================",
         "",
         "Every figure that the benches print, from the last whole sign-off run of",
-        "signoff/rx_row.toml on the schematic (no layout is extracted yet). Where a",
-        "bench prints a figure twice, or a corner is run at two settings, the cell",
-        "gives the lowest and the highest value.",
+        "signoff/rx_row.toml. lna_core, lna_caps and precharge are simulated from",
+        "their extracted layout (capacitance only); rx_switch, bias_gen,",
+        "cable_driver and the routes between the cells are schematic with",
+        "estimated wire loads. Where a bench prints a figure twice, or a corner is",
+        "run at two settings, the cell gives the lowest and the highest value.",
         "",
     ]
     for bench, runs in tables.items():

@@ -12,6 +12,7 @@ import klayout.lay as lay
 
 CELLS = ("lna_core", "lna_caps", "precharge")
 GAP = 10.0
+WIDTH = 1200
 LAYER_PROPERTIES = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
                     / "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
@@ -45,7 +46,8 @@ def main(folder, output):
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(output), 1600, 700)
+    box = layout.top_cell().dbbox()
+    view.save_image(str(output), WIDTH, int(WIDTH * box.height() / box.width()) + 40)
 
 
 if __name__ == "__main__":

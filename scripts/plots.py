@@ -16,7 +16,7 @@ from measure import cycle_mean, load_table  # noqa: E402
 from p1db import step_amplitudes  # noqa: E402
 from wake import COLUMNS as WAKE_COLUMNS, wake_edges  # noqa: E402
 
-SOURCE = "schematic, signoff run of rx_row.toml at tt"
+SOURCE = "core extracted, signoff run of rx_row.toml at tt"
 
 
 def gain_plot(run, out):

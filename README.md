@@ -2,8 +2,8 @@
 
 rx_row is a SKY130 hard macro: one row receive channel of a 3-D carotid ultrasound
 probe ASIC. It takes the row receive bus of a 7.5 MHz PZT matrix, amplifies the echo
-by 18.5 dB and drives 300 pF of cable. Between receive phases it sleeps at 14 uA of
-analog supply current, and it is settled within 0.68 us of RX_EN at every corner. While asleep, every
+by 18.3 dB and drives 300 pF of cable. Between receive phases it sleeps at 14 uA of
+analog supply current, and it is settled within 0.67 us of RX_EN at every corner. While asleep, every
 node that the signal crosses on a capacitor is held at its operating level by reset
 switches that carry no DC current, so a wake-up only switches branch currents on.
 
@@ -20,6 +20,7 @@ element)+-----------+          +---+                     |   |          |  p-wel
                                    Cg   fb     Cf
    bias_gen (always on): beta multiplier, start-up, vbn, vbp, vmid, vcmi, vdrv
    precharge: inp, fb -> vcmi and lna_out -> vmid while pre_lna; drvin -> vdrv while pre_drv
+   lna_caps also holds Cc, 0.5 pF from lna_out to VSSA, the LNA's compensation
    rx_sequencer (50 MHz, Icarus through d_cosim, kit buffers): en, pre_lna, pre_drv, connect, READY
 ```
 
@@ -44,33 +45,52 @@ RX_EN must stay low for at least 1.0 us (50 clock cycles) for the next wake-up t
 on its rising edge. A rise during that hold is not lost: the wake-up starts when the hold
 ends, and then takes its 1 us from there.
 
-## 3 Results at the typical corner
+## 3 Results
 
 The table gives the figures of the whole sign-off run `signoff run signoff/rx_row.toml`
-at tt (1.80 V, 27 C; noise at 85 C). Every figure comes from the schematic, with
-junction areas and estimated wire loads; no layout is extracted yet. Every corner is
-listed in [doc/figures.rst](doc/figures.rst), and the datasheet with its curves is
+at tt (1.80 V, 27 C; noise at 85 C) and at the worst of the five corners. lna_core,
+lna_caps and precharge are simulated from their extracted layout (capacitance only).
+rx_switch, bias_gen, cable_driver and the routes between the cells are schematic, with
+junction areas and estimated wire loads, until the top level is drawn. signoff reports
+such a mixed run as met "on the schematic". Every corner is listed in
+[doc/figures.rst](doc/figures.rst), and the datasheet with its curves is
 [doc/datasheet.rst](doc/datasheet.rst).
 
-| Figure | tt | Limit | Bench |
-|--------|----|-------|-------|
-| gain at 7.5 MHz | 18.51 dB | 16 to 20 dB | ac |
-| -3 dB bandwidth | 74.7 MHz | at least 12 MHz (stretch 16) | ac |
-| input-referred noise at 7.5 MHz, 85 C | 6.84 nV/rtHz | at most 9 nV/rtHz | noise |
-| wake-up settling, quiet / tone before RX_EN | 550 / 650 ns | at most 1000 ns (stretch 500, missed) | wake |
-| wake-up settling, 20 mismatch samples | 544 to 650 ns | at most 1000 ns | wake |
-| gain error 1 us after RX_EN | 0.007 dB | at most 0.5 dB | wake |
-| gain error, 20 mismatch samples | 0.005 to 0.010 dB | at most 0.5 dB | wake |
-| input 1 dB compression | 114 mVpp | at least 60 mVpp | p1db |
-| active power | 2.83 mW | at most 4.5 mW | power |
-| standby current of VDDA | 13.7 uA | at most 50 uA | power |
-| LNA phase margin | 52.2 deg | at least 45 deg | stab |
-| follower phase margin | 58.0 deg | at least 45 deg | stab |
-| bias start-up, 1 us / 100 us ramp | 0.98 / 0 us | at most 10 us | startup |
-| echo gain, whole channel and sequencer | 18.59 dB | 16 to 20 dB | echo |
-| model against transistors on wake-up | not built | at most 100 ns | model (pending) |
-| sequencer bench failures, unknown outputs after reset | not built | 0, 0 | seq (pending) |
-| flow violations, setup and hold slack | not built | 0, at least 0 ns | flow (pending) |
+| Figure | tt | Worst corner | Limit | Bench | Source |
+|--------|----|--------------|-------|-------|--------|
+| gain at 7.5 MHz | 18.29 dB | 18.18 dB (ff_hot) | 16 to 20 dB | ac | core extracted |
+| -3 dB bandwidth | 74.8 MHz | 55.1 MHz (ss_cold) | at least 12 MHz (stretch 16) | ac | core extracted |
+| input-referred noise at 7.5 MHz, 85 C | 6.15 nV/rtHz | 6.57 nV/rtHz (ss_hot) | at most 9 nV/rtHz | noise | core extracted |
+| wake-up settling, quiet / tone before RX_EN | 544 / 642 ns | 667 ns (ss_cold, tone) | at most 1000 ns (stretch 500, missed) | wake | core extracted |
+| wake-up settling, 20 mismatch samples | 544 to 642 ns | 642 ns | at most 1000 ns | wake | core extracted |
+| gain error 1 us after RX_EN | 0.009 dB | 0.010 dB (ss_cold) | at most 0.5 dB | wake | core extracted |
+| gain error, 20 mismatch samples | 0.007 to 0.011 dB | 0.011 dB | at most 0.5 dB | wake | core extracted |
+| input 1 dB compression | 176 mVpp | 131 mVpp (ss_hot) | at least 60 mVpp | p1db | core extracted |
+| active power | 3.14 mW | (tt only) | at most 4.5 mW | power | core extracted |
+| standby current of VDDA | 13.8 uA | (tt only) | at most 50 uA | power | core extracted |
+| LNA phase margin | 61.0 deg | 58.3 deg (ff_hot) | at least 45 deg | stab | core extracted |
+| follower phase margin | 62.0 deg | 59.3 deg (ff_hot) | at least 45 deg | stab | core extracted |
+| bias start-up, 1 us / 100 us ramp | 0.98 / 0 us | 2.49 us (ss_hot, 1 us) | at most 10 us | startup | core extracted |
+| echo gain, whole channel and sequencer | 18.34 dB | 18.20 dB (ff_hot) | 16 to 20 dB | echo | core extracted |
+| output shift after a 1 Vpp echo | 1.8 mV | 2.5 mV (ff_hot) | within 10 mV (own row) | echo | core extracted |
+| gain of a 60 mVpp echo 2 us after it | 18.37 dB | 18.20 dB (ff_hot) | 16 to 20 dB (own row) | echo | core extracted |
+| echo gain, VDDD 1.62 V and VDDA 1.98 V | | 18.21 dB (ff_hot) | 16 to 20 dB (own row) | echo | core extracted |
+| echo gain, VDDD 1.98 V and VDDA 1.62 V | | 18.42 dB (ss_hot) | 16 to 20 dB (own row) | echo | core extracted |
+| model against transistors on wake-up | not built | | at most 100 ns | model (pending) | |
+| sequencer bench failures, unknown outputs after reset | not built | | 0, 0 | seq (pending) | |
+| flow violations, setup and hold slack | not built | | 0, at least 0 ns | flow (pending) | |
+
+The drawn cells are judged on their own, each with the rest of the channel as
+schematic, by their analog configurations: zero DRC errors in the kit's KLayout deck
+and in Magic, an LVS match, and one row each.
+
+| Cell | Area | Row | Figure, worst corner |
+|------|------|-----|----------------------|
+| lna_core | 5917 um2 (43.3 x 136.5 um) | lna_stability | 56.6 deg (ff_hot), at least 45 |
+| lna_caps | 12245 um2 (139.9 x 87.6 um) | gain | 18.21 to 18.39 dB, 16 to 20 |
+| precharge | 198 um2 (14.9 x 13.3 um) | wake_settle, out_release (own) | 667 ns (ss_cold), at most 1000; -0.22 mV (ss_hot), within 20 |
+
+![The drawn core: lna_core, lna_caps and precharge](doc/plots/layout.png)
 
 ## 4 Building and testing
 
@@ -80,23 +100,27 @@ items stand in [signoff/pending](signoff/pending) the verdict is `SIGNOFF OPEN`.
 
 | Command | What it does |
 |---------|--------------|
-| `make` | builds the sequencer's co-simulation and the gm/ID tables, and prints each device's size and headroom |
+| `make` | builds the sequencer's co-simulation, the gm/ID tables and the layout, and prints each device's size and headroom |
+| `make layout` | draws lna_core, lna_caps and precharge into build/gds |
 | `make test` | measurement tests, the sequencer's restart bench, then `signoff run` on every configuration in signoff/, and prints the pending list |
 | `make ac` (or noise, stab, startup, wake, p1db, power, echo) | one bench at one corner, `CORNER=tt` by default |
-| `make docs` | rewrites doc/figures.rst and the curves in doc/plots from the last whole sign-off run |
+| `make docs` | rewrites doc/figures.rst, the curves in doc/plots and the layout plot from the last whole sign-off run |
+| `make crossings` | runs the benches once at the crossed corners of signoff/crossed/rx_row.toml, outside CI |
 
 `.ci/run` installs what the project uses on a fresh machine and runs `make test`. The
-tools are ngspice 45 with d_cosim and Icarus Verilog, the sky130A PDK under PDK_ROOT,
-Python 3 with NumPy, pytest and Matplotlib, and `signoff`.
+tools are ngspice 45 with d_cosim and Icarus Verilog, Magic, Netgen and KLayout for
+`signoff`'s DRC, LVS and extraction, the sky130A PDK under PDK_ROOT, Python 3 with
+NumPy, pytest, Matplotlib and gdstk, and `signoff`.
 
 ## 5 Contents
 
 | Path | Contents |
 |------|----------|
 | spice/ | one cell a file, and rx_row.spice, the top level |
+| layout/ | the gdstk script that draws lna_core, lna_caps and precharge |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | one ngspice deck a bench, and the measurement scripts in benches/post |
 | sizing/ | gm/ID sweeps, sizing and headroom listing |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | measurement tests and the sequencer's restart bench |
+| signoff/ | the sign-off configurations, the locked limits, the crossed corners and the pending list |
+| tests/ | measurement tests, the sequencer's restart bench and the planted faults |
 | doc/ | datasheet figures, design review and design notes |

@@ -56,13 +56,11 @@ docs: layout
 	$(PYTHON) scripts/layout_plot.py build/gds doc/plots/layout.png
 
 # ---------------------------------------------------------------- crossed corners, outside CI
-CROSSINGS := ss_1v98_cold ss_1v98_hot ff_1v62_hot ff_1v62_cold ss_hot_rc_low ss_cold_rc_low \
-             ff_hot_rc_high ff_cold_rc_high sf_cold fs_cold sf_hot fs_hot
-comma    := ,
+CROSSINGS := ss_1v98_cold,ss_1v98_hot,ff_1v62_hot,ff_1v62_cold,ss_hot_rc_low,ss_cold_rc_low,ff_hot_rc_high,ff_cold_rc_high,sf_cold,fs_cold,sf_hot,fs_hot
 
 crossings: rtl layout
 	signoff sim signoff/crossed/rx_row.toml ac stab startup wake p1db noise \
-	    --corner $(subst $(eval) ,$(comma),$(strip $(CROSSINGS))) --samples 0 -j 4 --out build/crossings
+	    --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
 # ---------------------------------------------------------------- one bench at one corner
 $(BENCHES): rtl layout

@@ -156,7 +156,10 @@ them to the whole device, so the pair and the tail carried about 18 ohm in
 each source and drain, which Magic's extraction does not give. The mirrors
 ran 10 to 15% short on the schematic. nrd and nrs are now 0.29/W in every
 cell, and schematic and extraction agree within 0.2% on power (3.13 against
-3.14 mW). The larger currents raised the LNA's loop gain, see 1.19.
+3.14 mW). The widening of 1.3 had partly made up for the false resistance,
+so the tail now carries 0.75 mA at tt against 0.70 planned and each sink
+0.47 mA. It is kept, because the power stays well under 4.5 mW and the noise
+falls. The larger currents raised the LNA's loop gain, see 1.19.
 
 1.19 LNA phase margin after extraction
 --------------------------------------

@@ -379,6 +379,6 @@ def pin(cell, net, metal, x0, y0, x1, y1):
     """Port shape on the metal's pin purpose with its label at the centre."""
     rect = box(cell, layers.PIN[metal], x0, y0, x1, y1)
     layer, texttype = layers.LABEL[metal]
-    centre = ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
+    centre = (snap((rect[0] + rect[2]) / 2), snap((rect[1] + rect[3]) / 2))
     cell.add(gdstk.Label(net, centre, layer=layer, texttype=texttype))
     return rect

@@ -3,9 +3,8 @@
 # ============================================================================
 """Cin, Ccd and Cc beside a 5 x 5 array: Cf in the centre, eight Cg, a dummy ring."""
 
-import gdstk
-
-from layers import CAPM, LABEL, MET2, MET3, MET4, PIN, VIA2, VIA3
+from devices import box, pin, snap
+from layers import CAPM, MET2, MET3, MET4, VIA2, VIA3
 
 # ---------------------------------------------------------------- capacitor sides (um)
 CIN_SIDE = 49.85
@@ -15,7 +14,6 @@ CG_SIDE  = 15.36
 CC_SIDE  = 15.66
 
 # ---------------------------------------------------------------- rules (um)
-GRID           = 0.005
 CAPM_ENCLOSURE = 0.14   # capm.3
 PLATE_SPACE    = 1.30   # capm.2b is 1.2, and Magic wants 1.34 from foreign met3 to capm
 VIA_SIZE       = 0.20
@@ -38,17 +36,8 @@ PITCH = (CF_SIDE + CG_SIDE) / 2 + LANDING_MARGIN + PLATE_SPACE + CAPM_ENCLOSURE
 SHEET = (UNITS - 1) * PITCH + CG_SIDE + 2 * SHEET_MARGIN
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                             layer=layer[0], datatype=layer[1]))
-
-
 def square(cell, layer, x, y, half):
-    rect(cell, layer, x - half, y - half, x + half, y + half)
+    box(cell, layer, x - half, y - half, x + half, y + half)
 
 
 def vias(cell, layer, x0, y0, x1, y1, pitch):
@@ -60,7 +49,7 @@ def vias(cell, layer, x0, y0, x1, y1, pitch):
     for i in range(columns):
         for j in range(rows):
             x, y = left + i * pitch, bottom + j * pitch
-            rect(cell, layer, x, y, x + VIA_SIZE, y + VIA_SIZE)
+            box(cell, layer, x, y, x + VIA_SIZE, y + VIA_SIZE)
     return left, bottom, left + (columns - 1) * pitch + VIA_SIZE, bottom + (rows - 1) * pitch + VIA_SIZE
 
 
@@ -76,7 +65,7 @@ def mim(cell, x, y, side, columns=1):
         column = snap(x - half + (k + 0.5) * spacing)
         x0, y0, x1, y1 = vias(cell, VIA3, column - VIA_SIZE / 2, y - field,
                               column + VIA_SIZE / 2, y + field, CUT_PITCH)
-        rect(cell, MET4, column - STRAP / 2, y0 - VIA_ENCLOSURE, column + STRAP / 2, y1 + VIA_ENCLOSURE)
+        box(cell, MET4, column - STRAP / 2, y0 - VIA_ENCLOSURE, column + STRAP / 2, y1 + VIA_ENCLOSURE)
     if columns > 1:
         wire(cell, MET4, STRAP, [(x - half + spacing / 2, y), (x + half - spacing / 2, y)])
 
@@ -84,12 +73,11 @@ def mim(cell, x, y, side, columns=1):
 def wire(cell, layer, width, points):
     half = width / 2
     for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        rect(cell, layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+        box(cell, layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
 
 def port(cell, metal, name, x, y, width, height):
-    rect(cell, PIN[metal], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=LABEL[metal][0], texttype=LABEL[metal][1]))
+    pin(cell, name, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
 def draw(library):
@@ -99,7 +87,7 @@ def draw(library):
     cin_right = LABEL_MARGIN + CIN_SIDE + CAPM_ENCLOSURE
     cin_x = LABEL_MARGIN + CIN_SIDE / 2
     cin_y = SHEET - CAPM_ENCLOSURE - CIN_SIDE / 2
-    rect(cell, MET3, 0, cin_y - CIN_SIDE / 2 - CAPM_ENCLOSURE, cin_right, SHEET)
+    box(cell, MET3, 0, cin_y - CIN_SIDE / 2 - CAPM_ENCLOSURE, cin_right, SHEET)
     mim(cell, cin_x, cin_y, CIN_SIDE, 5)
     inp_y = cin_y - CIN_SIDE / 4
     wire(cell, MET4, TIE, [(TIE / 2, inp_y), (LABEL_MARGIN + CIN_SIDE / 10, inp_y)])
@@ -109,7 +97,7 @@ def draw(library):
     # ------------------------------------------------------------ Ccd, bottom left
     ccd_x = cin_right - LANDING_MARGIN - CCD_SIDE / 2
     ccd_y = LABEL_MARGIN + CCD_SIDE / 2
-    rect(cell, MET3, ccd_x - CCD_SIDE / 2 - CAPM_ENCLOSURE, 0, cin_right, ccd_y + CCD_SIDE / 2 + CAPM_ENCLOSURE)
+    box(cell, MET3, ccd_x - CCD_SIDE / 2 - CAPM_ENCLOSURE, 0, cin_right, ccd_y + CCD_SIDE / 2 + CAPM_ENCLOSURE)
     mim(cell, ccd_x, ccd_y, CCD_SIDE, 3)
     drvin_x = ccd_x + CCD_SIDE / 3
     wire(cell, MET4, TIE, [(drvin_x, TIE / 2), (drvin_x, LABEL_MARGIN + CCD_SIDE / 4)])
@@ -122,7 +110,7 @@ def draw(library):
     # met4 in the channel between Ccd and Cin.
     cc_x = ccd_x - CCD_SIDE / 2 - PLATE_SPACE - CC_SIDE / 2
     cc_y = LABEL_MARGIN + CC_SIDE / 2
-    rect(cell, MET3, cc_x - CC_SIDE / 2 - CAPM_ENCLOSURE, 0, ccd_x, ccd_y + CCD_SIDE / 2 + CAPM_ENCLOSURE)
+    box(cell, MET3, cc_x - CC_SIDE / 2 - CAPM_ENCLOSURE, 0, ccd_x, ccd_y + CCD_SIDE / 2 + CAPM_ENCLOSURE)
     mim(cell, cc_x, cc_y, CC_SIDE)
     channel_y = (ccd_y + CCD_SIDE / 2 + cin_y - CIN_SIDE / 2) / 2
 
@@ -139,10 +127,10 @@ def draw(library):
     # Cf's bottom plate is out, so the sheet stops a plate space short of its landing margin.
     hole = CF_SIDE / 2 + LANDING_MARGIN + PLATE_SPACE
     right = left + SHEET
-    rect(cell, MET3, left, 0, right, cf_y - hole)
-    rect(cell, MET3, left, cf_y + hole, right, SHEET)
-    rect(cell, MET3, left, cf_y - hole, cf_x - hole, cf_y + hole)
-    rect(cell, MET3, cf_x + hole, cf_y - hole, right, cf_y + hole)
+    box(cell, MET3, left, 0, right, cf_y - hole)
+    box(cell, MET3, left, cf_y + hole, right, SHEET)
+    box(cell, MET3, left, cf_y - hole, cf_x - hole, cf_y + hole)
+    box(cell, MET3, cf_x + hole, cf_y - hole, right, cf_y + hole)
     port(cell, "met3", "VSSA", right - SHEET_MARGIN / 2, centre(0, 1)[1] + PITCH / 2, SHEET_MARGIN, TIE)
     tie_x = left + SHEET_MARGIN / 2
     wire(cell, MET4, TIE, [(cc_x, cc_y), (cc_x, channel_y), (tie_x, channel_y)])
@@ -174,8 +162,8 @@ def draw(library):
     span = 2 * CUT_PITCH
     vias(cell, VIA2, cf_via - VIA_SIZE / 2, cf_y - span, cf_via + VIA_SIZE / 2, cf_y + span, CUT_PITCH)
     vias(cell, VIA2, ccd_via - VIA_SIZE / 2, ccd_y - span, ccd_via + VIA_SIZE / 2, ccd_y + span, CUT_PITCH)
-    rect(cell, MET2, cf_via - WIRE / 2, cf_y - span - VIA_ENCLOSURE, cf_via + WIRE / 2, cf_y + span + VIA_ENCLOSURE)
-    rect(cell, MET2, ccd_via - WIRE / 2, ccd_y - span - VIA_ENCLOSURE, ccd_via + WIRE / 2, ccd_y + span + VIA_ENCLOSURE)
+    box(cell, MET2, cf_via - WIRE / 2, cf_y - span - VIA_ENCLOSURE, cf_via + WIRE / 2, cf_y + span + VIA_ENCLOSURE)
+    box(cell, MET2, ccd_via - WIRE / 2, ccd_y - span - VIA_ENCLOSURE, ccd_via + WIRE / 2, ccd_y + span + VIA_ENCLOSURE)
 
     # the met2 turns under the sheet's margin, where VSSA shields it from fb
     turn = left + SHEET_MARGIN / 2

@@ -105,7 +105,7 @@ The findings and their status are listed in the following table.
        with the core extracted, of which about 9 s is the extraction, against
        78 s on the schematic. The echo bench runs at reltol 1e-5 and takes
        about 100 s. Whole CI run (.ci/run on a clean clone, 8 cores):
-       22 min 29 s of wall time, 132 min of CPU.
+       23 min 35 s of wall time, 138 min of CPU.
      - closed
    * - 8
      - RX_EN falling after step 2 and rising one cycle later re-asserts the

@@ -3,7 +3,8 @@ rx_row design notes
 =====================
 
 Each design failure met while building the channel, with its cause and its fix.
-Figures come from the schematic at the corner named.
+Figures come from the schematic at the corner named, unless a note says that
+the core was extracted.
 
 1 Cells
 =======
@@ -217,6 +218,15 @@ of the small-signal benches left it undefined, and the stab bench gave 30 deg.
 The ac, noise and stab benches now add a 1 GH feed from its replica level, as
 they do for the other held nodes.
 
+2.7 A phase margin a whole turn high
+------------------------------------
+With the diffusion resistance corrected (1.18), the stab bench printed
+404.6 deg for the LNA's margin swept from 1 Hz at ff_hot, against 44.6 deg from
+10 kHz. A DC feed's lossless resonance below 10 Hz flips the loop's phase by
+180 deg at once, and the unwrapping took two such flips as a whole turn. The
+margin is now folded into one turn, with a test of a loop that turns once more
+below its crossing.
+
 3 Layout
 ========
 
@@ -250,7 +260,8 @@ dummy there would hang its gate capacitance on a folding node.
 The first DRC of precharge found five met3 enclosures of via2 under 0.065 um
 (m3.4 in KLayout, met3.4 in Magic), where a met3 track ended at the edge of
 the strap that it landed on. Each track now runs half its width past its
-outermost via.
+outermost via. A port label there also fell off the 5 nm grid, at the centre
+of a pin with an odd number of grid steps; the pin helper now snaps its label.
 
 3.5 A notch in the out bottom plate
 -----------------------------------

@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise stab startup wake p1db power echo
 CORNER  ?= tt
 
-.PHONY: all rtl sizing layout test unit seq signoff pending docs crossings $(BENCHES)
+.PHONY: all rtl sizing layout test unit seq mutants flow model frame signoff pending docs crossings $(BENCHES)
 
 all: rtl sizing layout
 
@@ -17,10 +17,6 @@ rtl: build/rtl/rx_sequencer_cosim.vvp
 build/rtl/rx_sequencer_cosim.vvp: rtl/rx_sequencer_cosim.sv rtl/rx_sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s rx_sequencer_cosim -o $@ $^
-
-build/rtl/restart_tb.vvp: tests/seq/restart_tb.sv rtl/rx_sequencer.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -Wall -s restart_tb -o $@ $^
 
 # ---------------------------------------------------------------- layout
 layout:
@@ -35,17 +31,30 @@ sizing:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-seq: build/rtl/restart_tb.vvp
-	vvp -n build/rtl/restart_tb.vvp
+# the sequencer's bench on the product, then on planted bugs in copies
+seq:
+	sh benches/seq/run.sh
 
+mutants:
+	sh tests/seq/mutants.sh
+
+# The configurations run side by side, each into its own log, which is
+# printed once all have ended; every run uses all the cores it is given.
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: rtl unit seq
+test: rtl unit mutants
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -53,7 +62,20 @@ test: rtl unit seq
 docs: layout
 	$(PYTHON) scripts/figures.py build/signoff/rx_row/spec doc/figures.rst
 	$(PYTHON) scripts/plots.py build/signoff/rx_row/spec doc/plots
+	$(PYTHON) model/frame.py build/signoff/rx_row/spec/model/tt/channel.json doc/plots/frame.png \
+	    | tee build/frame.txt
 	$(PYTHON) scripts/layout_plot.py build/gds doc/plots/layout.png
+
+# ---------------------------------------------------------------- model and flow
+# the model fitted at tt, and frames replayed through it
+model: rtl layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model
+
+frame: model
+	$(PYTHON) model/frame.py build/model/spec/model/tt/channel.json doc/plots/frame.png
+
+flow:
+	sh benches/flow/run.sh
 
 # ---------------------------------------------------------------- crossed corners, outside CI
 CROSSINGS := ss_1v98_cold,ss_1v98_hot,ff_1v62_hot,ff_1v62_cold,ss_hot_rc_low,ss_cold_rc_low,ff_hot_rc_high,ff_cold_rc_high,sf_cold,fs_cold,sf_hot,fs_hot

@@ -10,13 +10,13 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-BENCHES = ("ac", "noise", "stab", "startup", "wake", "p1db", "power", "echo")
+BENCHES = ("ac", "noise", "stab", "startup", "wake", "p1db", "power", "echo", "model", "seq", "flow")
 
 
 def read_figures(folder):
     """{name: [values]} from the figure lines of a run folder's logs."""
     found = defaultdict(list)
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = Path(folder) / log
         if path.exists():
             for line in path.read_text().splitlines():

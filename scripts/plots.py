@@ -1,7 +1,7 @@
 # ============================================================================
 # plots.py  datasheet curves from a sign-off run's tt data
 # ============================================================================
-"""Draws the gain response, the wake-up and the compression curve at tt."""
+"""Draws the gain and phase, the input noise, the wake-up and the compression at tt."""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "post"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 from measure import cycle_mean, load_table  # noqa: E402
+from rx_channel import Channel, noise_density  # noqa: E402
 from p1db import step_amplitudes  # noqa: E402
 from wake import COLUMNS as WAKE_COLUMNS, wake_edges  # noqa: E402
 
@@ -20,15 +22,43 @@ SOURCE = "core extracted, signoff run of rx_row.toml at tt"
 
 
 def gain_plot(run, out):
-    data = load_table(run / "ac_gain.dat", ["frequency", "gain_curve"])
+    """Gain and phase from the model bench's .ac run of the channel."""
+    data = load_table(run / "response.dat", ["frequency", "h_re", "h_im"])
+    freq, response = data["frequency"], data["h_re"] + 1j * data["h_im"]
+    fig, axes = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    axes[0].semilogx(freq, 20 * np.log10(np.abs(response)))
+    axes[0].set_ylim(-10, 22)
+    axes[0].set_ylabel("gain (dB)")
+    axes[1].semilogx(freq, np.degrees(np.unwrap(np.angle(response))))
+    axes[1].set_ylabel("phase (deg)")
+    axes[1].set_xlabel("frequency (Hz)")
+    for ax in axes:
+        ax.set_xlim(1e5, 1e9)
+        ax.axvline(7.5e6, color="0.6", lw=0.8)
+        ax.grid(True, which="both", lw=0.3)
+    axes[0].set_title(f"ROWBUS to OUT ({SOURCE})", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
+def noise_plot(run, out):
+    """Input noise density at the bus, from .noise, with the model's fit."""
+    response = load_table(run / "response.dat", ["frequency", "h_re", "h_im"])
+    noise = load_table(run / "output_noise.dat", ["frequency", "onoise_spectrum"])
+    freq = noise["frequency"]
+    density = noise["onoise_spectrum"] / np.abs(response["h_re"] + 1j * response["h_im"])
+    channel = Channel.from_json(run / "channel.json")
+    keep = (freq >= 1e4) & (freq <= 1e8)
     fig, ax = plt.subplots(figsize=(6, 3.2))
-    ax.semilogx(data["frequency"], data["gain_curve"])
-    ax.set_xlim(1e5, 1e9)
-    ax.set_ylim(-10, 22)
+    ax.loglog(freq[keep], density[keep] * 1e9, "o", ms=3, label=".noise, over the gain")
+    ax.loglog(freq[keep], noise_density(freq[keep], channel.noise_white,
+                                        channel.noise_corner) * 1e9, label="model")
     ax.axvline(7.5e6, color="0.6", lw=0.8)
     ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("ROWBUS to OUT (dB)")
-    ax.set_title(f"Gain ({SOURCE})", fontsize=8)
+    ax.set_ylabel("input noise (nV/rtHz)")
+    ax.set_title(f"Input noise at the bus, {channel.corner}, without the element's own "
+                 f"({SOURCE})", fontsize=7)
+    ax.legend(fontsize=7)
     ax.grid(True, which="both", lw=0.3)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
@@ -75,7 +105,8 @@ def compression_plot(run, out):
 def main(spec_root="build/signoff/rx_row/spec", out_dir="doc/plots"):
     spec_root, out_dir = Path(spec_root), Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    gain_plot(spec_root / "ac" / "tt", out_dir / "gain.png")
+    gain_plot(spec_root / "model" / "tt", out_dir / "gain.png")
+    noise_plot(spec_root / "model" / "tt", out_dir / "noise.png")
     wake_plot(spec_root / "wake" / "tt", out_dir / "wake.png")
     compression_plot(spec_root / "p1db" / "tt", out_dir / "compression.png")
     print(f"wrote plots in {out_dir}")

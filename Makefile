@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise stab startup wake p1db power echo
 CORNER  ?= tt
 
-.PHONY: all rtl sizing layout test unit seq mutants flow model frame signoff pending docs crossings $(BENCHES)
+.PHONY: all rtl sizing layout test unit seq mutants flow model frame records signoff pending docs crossings $(BENCHES)
 
 all: rtl sizing layout
 
@@ -73,6 +73,10 @@ model: rtl layout
 
 frame: model
 	$(PYTHON) model/frame.py build/model/spec/model/tt/channel.json doc/plots/frame.png
+
+# a full compression sweep and a long output spectrum, too long for CI
+records: model
+	$(PYTHON) model/records.py build/model/spec/model/tt/channel.json
 
 flow:
 	sh benches/flow/run.sh

@@ -31,10 +31,6 @@ echo "gain_db = $&g75"
 echo "bw_mhz = $&bw_mhz"
 echo "lna_gain_db = $&glna75"
 echo "drv_gain_db = $&gdrv75"
-set wr_singlescale
-set wr_vecnames
-let gain_curve = g
-wrdata ac_gain.dat gain_curve
 
 * the same from 1 Hz, where the DC feeds resonate with the capacitors
 ac dec 40 1 1g

@@ -2,93 +2,391 @@
 rx_row row receive channel datasheet
 =====================================
 
-rx_row amplifies the echo of one row of a 7.5 MHz PZT matrix by 18.3 dB and
-drives 300 pF of cable. It sleeps at 13.8 uA between receive phases and settles
-within 0.67 us of RX_EN. Every figure here comes from the whole sign-off run of
-``signoff/rx_row.toml`` (``signoff run``), with the LNA core, its capacitors and
-the reset switches extracted from their layout (capacitance only), and the
-input switch, the bias generator, the cable driver and the routes between the
-cells simulated as schematic with junction areas and estimated wire loads. No
-figure comes from the behavioural model, which is not built yet.
+rx_row is a SKY130 hard macro that receives one row of a 7.5 MHz PZT matrix in
+a 3-D carotid ultrasound probe. It amplifies the echo on the row bus by
+18.3 dB and drives 300 pF of cable. Between receive phases it sleeps at
+13.8 uA of analog supply current, and it is settled within 0.67 us of RX_EN
+at every corner.
 
-1 Operation
+While the channel sleeps, reset switches hold every node that the signal
+crosses on a capacitor at its operating level, and none of them carries DC
+current. A wake-up therefore only switches branch currents on and releases
+the held nodes in a fixed order, with the bus still clamped, so that no
+switch samples a signal and nothing recharges through a long time constant
+after READY.
+
+Unless a table says otherwise, every figure here comes from one run: the whole
+sign-off of ``signoff/rx_row.toml`` in ``.ci/run`` on a clean clone of the
+commit that added the model (dbae799), with lna_core, lna_caps and
+precharge extracted from their layout (capacitance only), and the input
+switch, the bias generator, the cable driver and the routes between the
+cells simulated as schematic with junction areas and estimated wire loads.
+Such a figure is marked *extracted core* below. Figures marked *model* come
+from the behavioural model fitted in that run, *Icarus* from the sequencer's
+testbench and *routed* from the sequencer after the stock OpenROAD flow.
+
+1 Block diagram
+===============
+
+The channel has five analog cells and a sequencer.
+
+::
+
+           rx_switch             lna_core + lna_caps                cable_driver
+         +-----------+ plate Cin +-------------------+ lna_out Ccd +--------------+
+  ROWBUS-+ TG, clamps+----||-----+ inp  folded       +---+---||----+ class-AB SSF +-- OUT
+         | Rbus      |           | fb   cascode      |   |   drvin |              |   300 pF
+         +-----------+       +---+      (PMOS in)    |   |         +--------------+
+                             |   +-------------------+   |
+                             +---||---+------||----------+
+                                 Cg   fb     Cf
+    bias_gen (always on): beta multiplier, start-up, vbn, vbp, vmid, vcmi, vdrv
+    precharge: inp, fb to vcmi and lna_out to vmid while pre_lna
+               drvin to vdrv while pre_drv
+    rx_sequencer (50 MHz, kit buffers on VDDD): en, pre_lna, pre_drv, connect, READY
+
+2 Ports
+=======
+
+The macro has the following ports. Both supplies run from 1.62 to 1.98 V.
+
+====== ========= ===============================================================
+Port   Direction Description
+====== ========= ===============================================================
+VDDA   supply    analog supply
+VSSA   ground    analog ground
+VDDD   supply    sequencer and its output buffers
+VSSD   ground    digital ground
+ROWBUS input     row receive bus, one element on 4.5 pF
+OUT    output    cable output, 300 pF
+CLK    input     50 MHz sequencer clock
+RST_N  input     asynchronous reset, active low, which forces sleep at once
+RX_EN  input     receive enable, a level, asynchronous to CLK
+READY  output    high 21 cycles (400 to 420 ns) after RX_EN, once the channel is awake
+====== ========= ===============================================================
+
+3 Application conditions
+========================
+
+The channel is specified and simulated under the conditions listed in the
+following table.
+
+====================== ==========================================================
+Condition              Value
+====================== ==========================================================
+Element                Butterworth-Van Dyke: C0 1.2 pF, Rm 6.8 kohm, Lm 317 uH,
+                       Cm 1.42 pF (series resonance 7.5 MHz, about 45% bandwidth)
+Row bus                4.5 pF, one element selected
+Cable                  300 pF at OUT
+VDDA, VDDD             1.62 to 1.98 V, independently
+Temperature            0 to 85 C
+Clock                  50 MHz on CLK
+RX_EN low time         at least 1.0 us (50 cycles) for a wake-up on its rising edge
+Transmit               an off-chip T/R switch keeps the bus within the rails
+====================== ==========================================================
+
+4 Operation
 ===========
 
-While RX_EN is low the channel is asleep. The bias generator runs, the LNA and
-the follower carry no current, the bus and the input plate are clamped to VSSA,
-and reset switches hold inp and fb at vcmi (VDDA/6), the LNA output at vmid
-(VDDA/2) and the follower's input at vdrv (3/4 VDDA). No precharge switch
-carries DC current. The PMOS path of the drvin switch is a series pair whose
-device on drvin sits in a well tied to drvin, so a strong echo, which lifts
-drvin above VDDA, forward-biases no junction on it. A rising RX_EN starts the
-sequence below, counted in 20 ns cycles after two synchroniser stages.
+4.1 Sleep
+---------
 
-The wake-up steps are listed in the following table.
+While RX_EN is low the channel is asleep. The bias generator runs, the LNA
+and the follower carry no current, the bus and the input plate are clamped to
+VSSA, and the reset switches hold inp and fb at vcmi, the LNA output at vmid
+(VDDA/2) and the follower's input at vdrv. The PMOS path of the drvin switch
+is a series pair whose device on drvin sits in a well tied to drvin, so a
+strong echo, which lifts drvin above VDDA, forward-biases no junction on it.
 
-====== ================= =========================================================
-Step   After RX_EN (ns)  Action
-====== ================= =========================================================
-1      60                en: LNA tail, sinks and mirror branch, and the follower on
-2      300               pre_lna falls: inp, fb and the LNA output released, output branch on
-3      360               pre_drv falls: the follower's input released
-4      400               connect: clamps open, transmission gate closed
-5      420               READY
-====== ================= =========================================================
+4.2 Wake-up
+-----------
 
-A falling RX_EN or RST_N returns the channel to sleep 2 to 3 cycles later. The
-precharge is then held for 50 cycles (1 us) before a new wake-up can start;
-RX_EN is read as a level, so a rise during the hold starts the wake-up when the
-hold ends.
+RX_EN passes two synchroniser stages and the state register, and the wake-up
+then runs in counted cycles of 20 ns. The steps are listed in the following
+table. The times are those of an RX_EN that rises just after a clock edge,
+and an RX_EN that rises just before one gains up to one cycle.
 
-2 Electrical characteristics
+====== ===== ============ ========================================================
+Step   Edge  Time (ns)    Action
+====== ===== ============ ========================================================
+1      3     60           en: LNA tail, sinks and mirror branch, and the follower on
+2      15    300          pre_lna falls: inp, fb and the LNA output released, output branch on
+3      18    360          pre_drv falls: the follower's input released
+4      20    400          connect: clamps open, transmission gate closed
+5      21    420          READY
+====== ===== ============ ========================================================
+
+The timing diagram of a wake-up is shown below, not to scale.
+
+::
+
+  time (ns)    0     60                      300   360 400  420
+               |     |                       |     |   |    |
+  RX_EN      __/---------------------------------------------------
+  en         ________/---------------------------------------------
+  pre_lna    --------------------------------\_____________________
+  pre_drv    --------------------------------------\_______________
+  connect    __________________________________________/-----------
+  READY      _______________________________________________/------
+
+A falling RX_EN returns the channel to sleep on the third clock edge after it
+(40 to 60 ns), and a falling RST_N at once. The precharge is then held for 50
+cycles before a new wake-up can start. RX_EN is read as a level, so a rise
+during the hold starts the wake-up when the hold ends. After a reset, the
+hold counts from the second clock edge after RST_N rises.
+
+5 Electrical characteristics
 ============================
 
-The characteristics at the typical corner (1.80 V, 27 C) are listed in the
-following table; noise is taken at 85 C. The range over the five corners
-(1.62 to 1.98 V, 0 to 85 C, slow and fast process) is given beside it.
+The characteristics are listed in the following table at the typical corner
+(tt: 1.80 V, 27 C) and at the worst of the five corners (tt, slow and fast
+process at 1.62 and 1.98 V, each at 0 and 85 C), against the limit of the
+specification. Noise is taken at 85 C.
 
-==================================== ================ ====================== ==========
-Parameter                            tt               Five corners           Limit
-==================================== ================ ====================== ==========
-Gain at 7.5 MHz, bus to OUT          18.29 dB         18.18 to 18.36 dB      16 to 20
--3 dB bandwidth                      74.8 MHz         55.1 to 101.4 MHz      >= 12
-Input noise at 7.5 MHz, 85 C         6.15 nV/rtHz     5.81 to 6.57 nV/rtHz   <= 9
-Wake-up settling, quiet              544 ns           538 to 544 ns          <= 1000
-Wake-up settling, tone before        642 ns           533 to 667 ns          <= 1000
-Gain error 1 us after RX_EN          0.009 dB         0.008 to 0.010 dB      <= 0.5
-Input 1 dB compression               176 mVpp         131 to 212 mVpp        >= 60
-Active power                         3.14 mW          (tt only)              <= 4.5
-Standby current, VDDA                13.8 uA          (tt only)              <= 50
-LNA phase margin                     61.0 deg         58.3 to 63.4 deg       >= 45
-Follower phase margin                62.0 deg         59.3 to 65.4 deg       >= 45
-Bias start-up, 1 us ramp             0.98 us          0.37 to 2.49 us        <= 10
-Echo gain, whole channel             18.34 dB         18.20 to 18.45 dB      16 to 20
-Output shift after a 1 Vpp echo      1.8 mV           1.4 to 2.5 mV          within 10
-==================================== ================ ====================== ==========
+====================================== ================= ===================== ================= ==============
+Parameter                              tt                Worst (corner)        Limit             Source
+====================================== ================= ===================== ================= ==============
+Gain at 7.5 MHz, bus to OUT            18.29 dB          18.18 dB (ff_hot)     16 to 20 dB       extracted core
+-3 dB bandwidth                        74.8 MHz          55.1 MHz (ss_cold)    at least 12 MHz   extracted core
+Input noise at 7.5 MHz, 85 C           6.15 nV/rtHz      6.57 nV/rtHz (ss_hot) at most 9 nV/rtHz extracted core
+Wake-up settling, quiet                544 ns            544 ns (tt)           at most 1000 ns   extracted core
+Wake-up settling, tone before RX_EN    642 ns            667 ns (ss_cold)      at most 1000 ns   extracted core
+Wake-up settling, 20 mismatch samples  544 to 642 ns     642 ns                at most 1000 ns   extracted core
+Gain error 1 us after RX_EN            0.009 dB          0.010 dB (ss_cold)    at most 0.5 dB    extracted core
+Gain error, 20 mismatch samples        0.007 to 0.011 dB 0.011 dB              at most 0.5 dB    extracted core
+Input 1 dB compression at 7.5 MHz      176 mVpp          131 mVpp (ss_hot)     at least 60 mVpp  extracted core
+Active power                           3.14 mW           (tt only)             at most 4.5 mW    extracted core
+Standby current of VDDA                13.8 uA           (tt only)             at most 50 uA     extracted core
+LNA phase margin                       61.0 deg          58.3 deg (ff_hot)     at least 45 deg   extracted core
+Follower phase margin                  62.0 deg          59.3 deg (ff_hot)     at least 45 deg   extracted core
+Bias start-up after a 1 us supply ramp 0.98 us           2.49 us (ss_hot)      at most 10 us     extracted core
+Echo gain, whole channel and sequencer 18.34 dB          18.20 dB (ff_hot)     16 to 20 dB       extracted core
+Model against transistors on wake-up   36.2 ns           46.2 ns (ff_hot)      at most 100 ns    model
+Sequencer bench failures               0                 (no corner)           0                 Icarus
+Unknown outputs after reset            0                 (no corner)           0                 Icarus
+Routing and antenna violations         0                 (no corner)           0                 routed
+Setup slack, 5% derate                 1.38 ns           1.38 ns (slow)        at least 0 ns     routed
+Hold slack, 5% derate                  0.106 ns          0.106 ns (fast)       at least 0 ns     routed
+====================================== ================= ===================== ================= ==============
 
-Under 20 fixed-seed mismatch samples at tt the wake-up settles in 544 to 642 ns
-and the gain error is 0.007 to 0.011 dB. With VDDD and VDDA at opposite ends of
-their range the echo gain is 18.21 to 18.45 dB. Every figure of every bench at
-every corner is in figures.rst.
+The stretch aims are a bandwidth of 16 MHz, which holds (55.1 MHz at
+ss_cold), and a wake-up within 500 ns, which is missed at every corner (533
+to 667 ns). The project adds rows of its own on the echo bench, listed in the
+following table.
 
-3 Curves
-========
+====================================== ========= ================= ============ ==============
+Parameter                              tt        Worst (corner)    Limit        Source
+====================================== ========= ================= ============ ==============
+Output shift after a 1 Vpp echo        1.8 mV    2.5 mV (ff_hot)   within 10 mV extracted core
+Gain of a 60 mVpp echo 2 us after it   18.37 dB  18.20 dB (ff_hot) 16 to 20 dB  extracted core
+Echo gain, VDDD 1.62 V and VDDA 1.98 V (ff only) 18.21 dB (ff_hot) 16 to 20 dB  extracted core
+Echo gain, VDDD 1.98 V and VDDA 1.62 V (ss only) 18.42 dB (ss_hot) 16 to 20 dB  extracted core
+====================================== ========= ================= ============ ==============
 
-The gain from the bus to OUT at tt (ac bench):
+Every figure of every bench at every corner is in figures.rst.
+
+6 Typical curves
+================
+
+Gain and phase from the bus to OUT at tt (the model bench's .ac run, extracted
+core):
 
 .. image:: plots/gain.png
 
-The output after the least sleep, quiet and with a 20 mVpp tone that starts
-before RX_EN, with the 10 mV band around the level at 20 us (wake bench, tt):
+Input-referred noise density at the bus at tt, without the element's own
+thermal noise (the model bench's .noise run, extracted core), with the
+model's fit:
 
-.. image:: plots/wake.png
+.. image:: plots/noise.png
 
-The gain against the bus amplitude of a stepped 7.5 MHz tone after a real
-wake-up (p1db bench, tt):
+Gain against the bus amplitude of a stepped 7.5 MHz tone after a real
+wake-up (p1db bench, tt, extracted core):
 
 .. image:: plots/compression.png
 
-4 Drawn core
+The output after the least sleep, quiet and with a 20 mVpp tone that starts
+before RX_EN, with the 10 mV band around the level at 20 us (wake bench, tt,
+extracted core):
+
+.. image:: plots/wake.png
+
+One replayed 50 us frame of the carotid scene of section 7.3 (model fitted at
+tt in the same run):
+
+.. image:: plots/frame.png
+
+7 Behavioural model
+===================
+
+7.1 Equations
+-------------
+
+model/rx_channel.py refers every signal to the row-bus node. Input noise is
+added to the bus voltage, the sum is shaped by two poles of unity gain,
+compressed by a tanh, and multiplied by the gain:
+
+::
+
+  u(t)                = vbus(t) + vn(t), filtered by 1 / ((1 - s/p1)(1 - s/p2))
+  OUT(t) - OUT(20 us) = A * Vk * tanh(u(t) / Vk) + w(t)
+
+  vn:   Gaussian, density en(f) = ew * sqrt(1 + fc / f)
+  Vk:   the knee at which the tanh's fundamental is 1 dB down at the
+        measured 1 dB point
+  w(t): sum over the release steps k of
+        (shift_k + a_k * exp(-(t - t_k) / tau_k)) for t >= t_k, less its
+        value at 20 us
+
+The step times t_k come from the sequencer itself, in Icarus. The model
+bench (``command = "python3 model/bench.py"``) fits the rest at each corner
+from block runs of the analog channel without the sequencer: an .ac and a
+.noise run, four transients that each release one step more of a wake-up at
+the sequencer's offsets, and a stepped tone after the last of them. Step k is
+the k-th run less the (k-1)-th, and each tail is fitted on the times
+at which it last leaves a set of bands from half its peak down to 0.5 mV. The
+bench then runs the transistors' own wake-up at that corner, the first half of
+the wake bench with the sequencer, and prints the magnitude of the difference
+between the two settling times as model.wake_error_ns.
+
+7.2 Fitted parameters
+---------------------
+
+The parameters fitted at each corner are listed in the following table, with
+the model's wake-up time against the transistors' (model bench, extracted
+core). The two poles form a complex pair at every corner. The noise corner is
+a parameter of the fit over 10 kHz to 20 MHz, where the density of the .noise
+run falls as about 1/f, and not a device's flicker corner. At every corner the
+fitted density lies within -22% and +13% of the .noise run from 100 kHz to
+50 MHz, within -6% and +13% from 3 to 12 MHz, and 4 to 5% above it at
+7.5 MHz.
+
+======= ======== ========= ====== ============ ============ ========== ========= ============ =========
+Corner  Gain at  Poles     Q      Noise floor  Noise corner 1 dB point Model     Transistors  Error
+        7.5 MHz  (MHz)            (nV/rtHz)    (MHz)        (mVpp)     wake (ns) wake (ns)    (ns)
+======= ======== ========= ====== ============ ============ ========== ========= ============ =========
+tt      18.23 dB 51.8      1.15   4.17         7.84         167        580       544          36.2
+ss_hot  18.33 dB 41.9      1.08   5.52         4.37         119        588       544          44.2
+ss_cold 18.33 dB 39.9      1.12   4.69         5.55         123        536       538          1.5
+ff_hot  18.08 dB 63.7      1.28   3.98         10.5         176        590       544          46.2
+ff_cold 17.84 dB 71.1      1.68   3.13         14.7         212        563       544          19.2
+======= ======== ========= ====== ============ ============ ========== ========= ============ =========
+
+The noise floor is taken at each corner's own temperature, so it is not the
+noise row's figure, which is taken at 85 C. The model's gain at 7.5 MHz is
+that of its two-pole fit and lies within 0.4 dB of the ac bench's.
+
+The release steps fitted at tt are listed in the following table.
+
+======== ========= ============ =========== ==========
+Step     Time (ns) Shift (mV)   Tail (mV)   Tau (ns)
+======== ========= ============ =========== ==========
+en       55        125.45       25.86       488.9
+pre_lna  295       -0.30        -5.37       248.2
+pre_drv  355       19.88        -7.75       688.5
+connect  395       -0.01        27.28       157.4
+======== ========= ============ =========== ==========
+
+7.3 Frame replay
+----------------
+
+model/frame.py replays 50 us pulse-echo frames through the channel fitted at
+a corner (``make frame`` fits it at tt and prints the table). The scene is a
+carotid artery seen through 0.5 dB/(cm MHz) of tissue at 1540 m/s: a 400 mVpp
+echo from the lens at 0.46 mm, the skin at 2.3 mm, the near and far walls at
+14 and 20 mm (80 mVpp before attenuation), 60 weak scatterers in the lumen
+and 300 in the tissue around it (Rayleigh amplitudes, seed 7). Each echo is a
+Gaussian 7.5 MHz pulse of the element's 45% bandwidth, given as its voltage
+at the bus. Every frame adds its own seeded noise (seeds 1 to 4), the
+wake-up tail from RX_EN at time 0, and the compression.
+
+An echo's SNR is its ideal output (gain and poles only) against the
+difference between the model's output and the ideal output of the whole
+scene, within 0.3 us of each arrival. A frame's SNR is the same over the
+whole frame. The table below was printed at tt in the same run.
+
+::
+
+  Echo SNR of 4 frames of 50 us, model fitted at tt
+  echo           depth (mm)  bus (mVpp)  frame 1   frame 2   frame 3   frame 4 
+  lens                  0.5      384.42      10.2      10.2      10.2      10.2
+  skin                  2.3       49.19      39.7      38.4      40.1      40.7
+  near wall            14.0       23.88      39.0      39.2      40.7      38.7
+  far wall             20.0       14.23      35.1      34.9      36.4      35.1
+  lumen           14.4-19.6        0.03     -21.7     -21.7     -21.3     -22.1
+  tissue           3.2-36.9        4.08      19.8      19.0      19.4      19.2
+  frame                                      10.1      10.1      10.1      10.1
+
+The lens echo is 2.3 times the 1 dB point, and its compression sets its SNR
+and the frame's. Frame 1 replayed with the tanh removed gives 35.0 dB for the
+lens and 22.9 dB for the frame. Replayed without the wake-up tail, no figure
+moves by more than 0.2 dB, because the modelled output is within 10 mV of its
+level by 0.58 us and the lens echo arrives at 0.60 us. The walls' SNR is 35 to
+41 dB. The lumen's scatterers lie below the noise of one element, as they do
+without beamforming.
+
+7.4 Records
+-----------
+
+The records that are too long for CI run on the model (``make records``, on the
+model that ``make model`` fits at tt). Each ends in a check of the model
+against its own fitted figure, and ``make records`` fails when one misses.
+model/records.py was run on the model fitted at tt in the run above, and gave
+the figures below. Both checks were met.
+
+::
+
+  Compression sweep at 7.5 MHz (bus mVpp, gain dB, OUT mVpp)
+        10.0    18.22      81.5
+        25.1    18.20     204.2
+        63.1    18.07     505.2
+       100.0    17.84     779.8
+       158.5    17.30    1161.6
+       251.2    16.16    1613.7
+       398.1    14.08    2014.6
+      1000.0     7.42    2350.2
+    1 dB point of the model 165.1 mVpp against the fitted 167.3 mVpp (-1.3%, within 3%: met)
+  Output noise over 2 ms, 3.4 to 11.6 MHz: 144 uV rms at OUT, 5.61 nV/rtHz at the bus at 7.5 MHz
+    median of the referred density against the fit -0.6% (within 5%: met)
+
+The tanh limits OUT at 2.35 Vpp, more than the follower can swing, so the
+model understates the compression of echoes far beyond the 1 dB point. It is
+meant for echoes up to a few times that point.
+
+8 Sequencer
+===========
+
+rx_sequencer is checked by a self-checking Icarus testbench against a
+reference model written from the timing table of section 4.2, and taken
+through the stock OpenROAD flow for sky130_fd_sc_hd, then timed at the slow
+and the fast corner one at a time with the flow's extracted parasitics. The
+results of the run above are listed in the following table.
+
+===================================== ===================================================
+Check                                 Result
+===================================== ===================================================
+Testbench (seq)                       0 failures over 146729 cycles: every step
+                                      interrupted, the least sleep, RX_EN as a level,
+                                      reset at every step and every cycle of the hold,
+                                      RX_EN between clock edges, and 3 seeded random runs
+                                      of 40000 cycles
+Reset test                            0 unknown outputs, RST_N low from time 0
+Planted bugs (tests/seq/mutants.sh)   8 of 8 logic bugs caught, 4 of 4 broken inputs
+                                      stop the bench, 0 failures on the product
+Flow (flow)                           60 x 60 um die, 74 cells with 16 flip-flops, 40%
+                                      utilisation, 0 routing DRC and antenna violations
+Setup slack, 5% derate                1.38 ns at the slow corner (ss, 100 C, 1.60 V),
+                                      1.81 ns at the fast corner
+Hold slack, 5% derate                 0.106 ns at the fast corner (ff, -40 C, 1.95 V),
+                                      0.382 ns at the slow corner
+===================================== ===================================================
+
+The outputs are given 4 ns after the clock edge for their wires to the kit
+buffers in front of the analog switches. RX_EN and RST_N are asynchronous and
+feed two-stage synchronisers, so they are bounded by a 2 ns maximum delay to
+their first stage in place of setup. The kit's fast Liberty is at 1.95 V, 30 mV
+under the top of VDDD's range, and that margin is not checked.
+
+9 Drawn core
 ============
 
 lna_core, lna_caps and precharge are drawn by layout/lna.py (``make layout``).
@@ -110,10 +408,13 @@ The drawn cells, left to right (scripts/layout_plot.py, ``make docs``):
 
 .. image:: plots/layout.png
 
-5 Known limitations
-===================
+10 Known limitations
+====================
 
-The wake-up misses the 500 ns stretch aim at every corner. The behavioural
-model, the sequencer's self-checking bench and flow, and two of the four
-planted faults are not built yet; they stand in signoff/pending. The input
-switch, the bias generator, the cable driver and the top level are not drawn.
+The wake-up misses the 500 ns stretch aim at every corner, because the
+connect step and the charge of the element's Cm decay through Rbus. The input
+switch, the bias generator, the cable driver and the top level are not drawn,
+so their wires are estimated. ngspice has no periodic noise analysis, so the
+noise figures come from .noise on the awake channel. The model's noise
+excludes the element's own thermal noise, as the noise row does, so the frame
+SNR is that of the channel alone.

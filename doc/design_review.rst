@@ -76,12 +76,12 @@ The findings and their status are listed in the following table.
    * - 5
      - A halved tail and a missing precharge switch cannot flip their rows.
      - high
-     - The out precharge switch left out is aimed at echo_corners (row 10);
-       the folding sinks at half their ratio at gain and the model.
+     - The out precharge switch left out is aimed at echo_corners (row 10).
+       The folding-sink mirror at half its ratio was planned against gain and
+       is aimed at echo_corners too (row 17).
      - The faults check: fault_out_precharge moves echo_corners to 9.46 dB at
-       ss_hot. The sink-mirror fault comes with the model and stands in the
-       pending list.
-     - open for the sink-mirror fault
+       ss_hot, and fault_sink_mirror moves it below 16 dB (row 17).
+     - closed
    * - 6
      - The 1 GH DC feeds resonate with the capacitors near 2 to 7 Hz, where a
        sweep from 1 Hz reads a spike as bandwidth and a margin at 7 Hz.
@@ -104,8 +104,10 @@ The findings and their status are listed in the following table.
        153 s of CPU for one run holding both wake-ups (48.4 us of transient)
        with the core extracted, of which about 9 s is the extraction, against
        78 s on the schematic. The echo bench runs at reltol 1e-5 and takes
-       about 100 s. Whole CI run (.ci/run on a clean clone, 8 cores):
-       23 min 35 s of wall time, 138 min of CPU.
+       about 100 s, and the model bench at the five corners 7 min 18 s of CPU
+       (``signoff sim signoff/rx_row.toml model --samples 0 -j 5``). Whole CI
+       run (.ci/run on a clean clone of dbae799, 8 cores, the four
+       configurations side by side): 15 min 4 s of wall time.
      - closed
    * - 8
      - RX_EN falling after step 2 and rising one cycle later re-asserts the
@@ -113,8 +115,9 @@ The findings and their status are listed in the following table.
      - medium
      - The sequencer holds the precharge for N_SLEEP cycles (1 us) before a new
        wake-up.
-     - Restart bench (tests/seq/restart_tb.sv), RX_EN dropped after every step
-       and raised one cycle later: 123 of 123 checks pass.
+     - Sequencer bench (seq), case interrupt: RX_EN dropped on every cycle of
+       the wake-up and raised one cycle later, every output compared with the
+       reference model on every cycle; logic_bench 0 failures.
      - closed
    * - 9
      - RX_EN rising within 1 us of sleep has two readings: lost (the channel
@@ -123,9 +126,10 @@ The findings and their status are listed in the following table.
      - medium
      - RX_EN is a level: if it is high when the hold ends, the wake-up starts.
        The ports table states the least RX_EN low time, 1.0 us.
-     - Restart bench: a 0.5 us low wakes when the hold ends; a 50-cycle low wakes
-       at once, a 49-cycle low one cycle late; RST_N released with RX_EN high
-       wakes after the hold.
+     - Sequencer bench, cases least_sleep, least_sleep_after_reset, level and
+       level_pulse: RX_EN low for 45 to 55 cycles, rises within the hold, and
+       RST_N released with RX_EN high, each against the reference model;
+       logic_bench 0 failures.
      - closed
 
 2 Findings of the first build
@@ -300,4 +304,48 @@ driver_stability (at least 45)   60.0 deg       sf_hot                 60.0 to 6
 bias_startup (at most 10 us)     1.91 us        ss_hot_rc_low, 1 us    0 to 1.91 us
 ================================ ============== ====================== =====================
 
+5 The model, the sequencer bench and the flow
+=============================================
 
+These were found while building the model, the sequencer's bench and its flow.
+None changes the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 25 30 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (figure)
+     - Status
+   * - 17
+     - The folding-sink mirror at half its ratio passes the gain row (18.21 dB
+       at tt), because the ac bench's DC feed re-centres the unbalanced pair.
+     - high
+     - The fault is aimed at echo_corners, where the released LNA settles off
+       centre (design notes 4.4). The ac bench is unchanged: its feed stands
+       for the charge that the precharge leaves, which is right for a sound
+       core.
+     - Faults check of rx_row.toml: fault_sink_mirror fails echo_corners,
+       14.20 dB at ss_hot and 14.20 to 17.70 dB over the corners, two of
+       them outside.
+     - closed
+   * - 18
+     - Release steps applied 2 us apart do not add up to a wake-up: with en
+       high and pre_lna held, OUT drifts by 25 mV over 1.5 us.
+     - medium
+     - Block run k releases the first k steps at the sequencer's offsets, and
+       step k is run k less run k - 1 (design notes 4.1).
+     - model_wake at every corner.
+     - closed
+   * - 19
+     - A 2 ns output budget for the sequencer's outputs cannot be met at the
+       slow corner: clock tree, clock to output, buffer and uncertainty take
+       2.2 ns.
+     - medium
+     - The outputs get 4 ns, a fifth of the cycle, for the wires to the kit
+       buffers in front of the analog switches (design notes 4.5).
+     - flow_setup at the slow and fast corners with a 5% derate.
+     - closed

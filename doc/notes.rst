@@ -199,7 +199,7 @@ that the checks reject.
 
 2.4 Races in the restart bench
 ------------------------------
-The restart bench first compared pre_lna's change against pre_drv's edge in the
+The restart bench, since folded into the sequencer's bench, first compared pre_lna's change against pre_drv's edge in the
 same time step, and counted edges on the same event that incremented the
 count, so a same-cycle release could pass. It now samples pre_lna at the
 previous falling clock edge and waits on an event raised after the count.
@@ -269,3 +269,61 @@ Cc first had a met3 plate of its own height beside Ccd's, and KLayout reported
 capm.2b (1.2 um between bottom plates) at the notch between the two. The out
 plate now runs the full height of Ccd under both capacitors.
 
+
+4 Model, sequencer bench and flow
+=================================
+
+4.1 Release steps that did not add up
+-------------------------------------
+The first block run of the model released each wake-up step 2 us after the
+last. With en high and pre_lna still held, OUT drifted by 25 mV over 1.5 us, a
+state that a real wake-up leaves after 240 ns, and the fitted tails of en and
+pre_lna took that drift as their own. Each block run now releases the first k
+steps at the sequencer's own offsets, and step k is run k less run k - 1, so
+the steps add up to the last run by construction and only the fit of each
+tail can differ from it.
+
+4.2 The first wake-up after reset starts from an arbitrary OUT
+--------------------------------------------------------------
+The model's first transistor run woke once after reset, as the power bench
+does. The operating point left OUT at -0.45 V with the follower off, so the
+en step was 1.1 V, against -57 to +125 mV in a wake-up after sleep. The
+model's own wake run now repeats the first half of the wake bench (an awake
+phase with a 1 Vpp echo, the least sleep, the quiet wake-up judged at 20 us),
+and its block runs wake once before the measured wake-up.
+
+4.3 A pole fit that lost its constant term
+------------------------------------------
+Levy's fit of the gain and two poles first returned a gain of 1e-26. Its
+columns in s and s squared spanned 18 orders of magnitude, and the least-squares
+solver dropped the constant column as negligible. s is now scaled to the top
+of the fit band. The band also ended at 300 MHz at first, where more poles
+turn the phase beyond -180 deg and the fit returned a right-half-plane pair.
+It now ends at the -3 dB frequency.
+
+4.4 The sink-mirror fault passes the gain row
+---------------------------------------------
+With the output-side folding sink at half the width of its mirror, the ac bench
+still gave 18.21 dB at tt (bandwidth 49.5 MHz instead of 74.8), because its DC
+feed closes the LNA's loop at DC and re-centres the unbalanced pair. Released
+from the precharge, the LNA settles off centre instead: the echo bench gave
+16.49 dB at tt, 14.20 dB at ss_hot and 15.02 dB at ff_hot, and the wake
+bench's steady gain was 15.06 dB at tt (all with the patched core extracted).
+The fault is aimed at echo_corners. On the model bench (tt and ss_hot,
+``signoff sim`` on the patched copy), the fitted poles move from 51.8 MHz
+(Q 1.15) to 42.9 MHz (Q 0.76) at tt and from 41.9 MHz (Q 1.08) to 34.8 MHz
+(Q 0.72) at ss_hot, and the noise floor from 4.17 to 6.12 nV/rtHz at tt,
+while the model's gain at 7.5 MHz moves by 0.02 dB. The bench then exits with
+an error, because a release step's tail has not settled within its 2.5 us
+window.
+
+4.5 Output budget of the routed sequencer
+-----------------------------------------
+The first flow constraints left the outputs 2 ns after the clock edge for the
+wires to the analog buffers. The slow corner gave -0.20 ns of setup slack on
+pre_lna and pre_drv, which the flow could not repair: the clock tree (0.55 ns),
+the set flop's clock to output (1.16 ns), the output buffer (0.24 ns) and the
+uncertainty (0.25 ns) add up to 2.2 ns. The budget is now 4 ns, a fifth of the
+cycle. The same first run also left RX_EN's first synchroniser stage
+unconstrained. It now has a zero input delay as its reference and a 2 ns
+maximum delay in place of setup.

@@ -85,8 +85,11 @@ def main(spec_root="build/signoff/rx_row/spec", out="doc/figures.rst"):
         "signoff/rx_row.toml. lna_core, lna_caps and precharge are simulated from",
         "their extracted layout (capacitance only); rx_switch, bias_gen,",
         "cable_driver and the routes between the cells are schematic with",
-        "estimated wire loads. Where a bench prints a figure twice, or a corner is",
-        "run at two settings, the cell gives the lowest and the highest value.",
+        "estimated wire loads. The model bench fits the behavioural model to block",
+        "runs of that circuit at each corner. seq is the sequencer's Icarus",
+        "testbench and flow its routed timing. Neither has a corner, and both",
+        "stand under tt. Where a bench prints a figure twice, or a corner is run",
+        "at two settings, the cell gives the lowest and the highest value.",
         "",
     ]
     for bench, runs in tables.items():

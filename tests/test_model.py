@@ -230,3 +230,46 @@ def test_frame_figures():
     assert frame.snr_db(np.ones(100), 0.1 * np.ones(100)) == pytest.approx(20.0)
     assert frame.attenuation(0.01) == pytest.approx(10 ** (-7.5 / 20))
     assert frame.arrival(0.0154) == pytest.approx(20e-6)
+
+
+# ---------------------------------------------------------------- records
+import records  # noqa: E402
+
+
+class HalfKnee(Channel):
+    """A channel that compresses at half the amplitude that it states."""
+    @property
+    def knee(self):
+        return Channel.knee.fget(self) / 2
+
+
+class LoudNoise(Channel):
+    """A channel whose noise is twice the density that it states."""
+    def output(self, rate, bus, rng=None):
+        self.noise_white *= 2
+        try:
+            return Channel.output(self, rate, bus, rng)
+        finally:
+            self.noise_white /= 2
+
+
+def test_record_tone_gain_and_compression():
+    model = channel()
+    assert records.tone_gain(model, 1e-3) == pytest.approx(abs(model.response(7.5e6)), rel=1e-2)
+    assert 20 * math.log10(records.tone_gain(model, 0.08) / records.tone_gain(model, 1e-3)) \
+        == pytest.approx(-1.0, abs=0.15)
+    assert records.compression_record(model)
+    assert not records.compression_record(HalfKnee(**model.__dict__))
+
+
+def test_record_spectrum_meets_its_own_fit():
+    model = channel(noise_corner=1e6)
+    assert records.spectrum_record(model, length=0.2e-3)
+    assert not records.spectrum_record(LoudNoise(**model.__dict__), length=0.2e-3)
+
+
+def test_records_fail_on_a_missing_channel(tmp_path):
+    with pytest.raises(ModelError):
+        records.main([str(tmp_path / "none.json")])
+    with pytest.raises(ModelError):
+        records.main([])

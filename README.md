@@ -37,9 +37,9 @@ The macro has the following ports. Both supplies run from 1.62 to 1.98 V.
 | ROWBUS | input     | row receive bus, one element on 4.5 pF |
 | OUT    | output    | cable output, 300 pF |
 | CLK    | input     | 50 MHz sequencer clock |
-| RST_N  | input     | asynchronous reset, active low; forces sleep, then holds the precharge for 1 us |
+| RST_N  | input     | asynchronous reset, active low; forces sleep at once, and the precharge is then held for 50 cycles |
 | RX_EN  | input     | receive enable, a level, asynchronous to CLK |
-| READY  | output    | high 420 ns after RX_EN, once the channel is awake |
+| READY  | output    | high 21 cycles (400 to 420 ns) after RX_EN, once the channel is awake |
 
 RX_EN must stay low for at least 1.0 us (50 clock cycles) for the next wake-up to start
 on its rising edge. A rise during that hold is not lost: the wake-up starts when the hold
@@ -48,7 +48,8 @@ ends, and then takes its 1 us from there.
 ## 3 Results
 
 The table gives the figures of the whole sign-off run `signoff run signoff/rx_row.toml`
-at tt (1.80 V, 27 C; noise at 85 C) and at the worst of the five corners. lna_core,
+in `.ci/run` on a clean clone of commit dbae799, the same run as the datasheet's, at
+tt (1.80 V, 27 C; noise at 85 C) and at the worst of the five corners. lna_core,
 lna_caps and precharge are simulated from their extracted layout (capacitance only).
 rx_switch, bias_gen, cable_driver and the routes between the cells are schematic, with
 junction areas and estimated wire loads, until the top level is drawn. signoff reports
@@ -76,9 +77,10 @@ such a mixed run as met "on the schematic". Every corner is listed in
 | gain of a 60 mVpp echo 2 us after it | 18.37 dB | 18.20 dB (ff_hot) | 16 to 20 dB (own row) | echo | core extracted |
 | echo gain, VDDD 1.62 V and VDDA 1.98 V | | 18.21 dB (ff_hot) | 16 to 20 dB (own row) | echo | core extracted |
 | echo gain, VDDD 1.98 V and VDDA 1.62 V | | 18.42 dB (ss_hot) | 16 to 20 dB (own row) | echo | core extracted |
-| model against transistors on wake-up | not built | | at most 100 ns | model (pending) | |
-| sequencer bench failures, unknown outputs after reset | not built | | 0, 0 | seq (pending) | |
-| flow violations, setup and hold slack | not built | | 0, at least 0 ns | flow (pending) | |
+| model against transistors on wake-up | 36.2 ns | 46.2 ns (ff_hot) | at most 100 ns | model | model fitted to the core extracted |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | (no corner) | 0, 0 | seq | Icarus |
+| routing and antenna violations | 0 | (no corner) | 0 | flow | routed |
+| setup and hold slack, 5% derate | | 1.38 ns (slow), 0.106 ns (fast) | at least 0 ns | flow | routed |
 
 The drawn cells are judged on their own, each with the rest of the channel as
 schematic, by their analog configurations: zero DRC errors in the kit's KLayout deck
@@ -95,22 +97,28 @@ and in Magic, an LVS match, and one row each.
 ## 4 Building and testing
 
 The project needs the sign-off command `signoff`, installed on the machine, and
-judges every landing with it. Only `SIGNOFF PASS`, its last line, is signed off; while
-items stand in [signoff/pending](signoff/pending) the verdict is `SIGNOFF OPEN`.
+judges every landing with it. Only `SIGNOFF PASS`, its last line, is signed off; a row
+that stands in [signoff/pending](signoff/pending) turns the verdict into `SIGNOFF OPEN`.
+In the run above all four configurations end in `SIGNOFF PASS`. The pending list
+holds only the missed 500 ns stretch aim, which gates nothing.
 
 | Command | What it does |
 |---------|--------------|
 | `make` | builds the sequencer's co-simulation, the gm/ID tables and the layout, and prints each device's size and headroom |
 | `make layout` | draws lna_core, lna_caps and precharge into build/gds |
-| `make test` | measurement tests, the sequencer's restart bench, then `signoff run` on every configuration in signoff/, and prints the pending list |
+| `make test` | measurement and model tests, the sequencer's bench against planted bugs, then `signoff run` on every configuration in signoff/ side by side, and prints the pending list |
 | `make ac` (or noise, stab, startup, wake, p1db, power, echo) | one bench at one corner, `CORNER=tt` by default |
+| `make seq`, `make flow` | the sequencer's testbench, and the stock OpenROAD flow with its routed timing |
+| `make model` | fits the behavioural model at tt into build/model |
+| `make frame` | fits the model at tt, replays 50 us pulse-echo frames, prints their echo SNR and draws doc/plots/frame.png |
 | `make docs` | rewrites doc/figures.rst, the curves in doc/plots and the layout plot from the last whole sign-off run |
 | `make crossings` | runs the benches once at the crossed corners of signoff/crossed/rx_row.toml, outside CI |
 
 `.ci/run` installs what the project uses on a fresh machine and runs `make test`. The
 tools are ngspice 45 with d_cosim and Icarus Verilog, Magic, Netgen and KLayout for
-`signoff`'s DRC, LVS and extraction, the sky130A PDK under PDK_ROOT, Python 3 with
-NumPy, pytest, Matplotlib and gdstk, and `signoff`.
+`signoff`'s DRC, LVS and extraction, Yosys and OpenROAD with OpenROAD-flow-scripts
+under FLOW_HOME, the sky130A PDK under PDK_ROOT, Python 3 with NumPy, pytest,
+Matplotlib and gdstk, and `signoff`.
 
 ## 5 Contents
 
@@ -119,8 +127,9 @@ NumPy, pytest, Matplotlib and gdstk, and `signoff`.
 | spice/ | one cell a file, and rx_row.spice, the top level |
 | layout/ | the gdstk script that draws lna_core, lna_caps and precharge |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| benches/ | one ngspice deck a bench, and the measurement scripts in benches/post |
+| benches/ | one ngspice deck a bench, the measurement scripts in benches/post, the sequencer's testbench in benches/seq and its flow in benches/flow |
+| model/ | the behavioural model, its bench of block runs and the frame replay |
 | sizing/ | gm/ID sweeps, sizing and headroom listing |
 | signoff/ | the sign-off configurations, the locked limits, the crossed corners and the pending list |
-| tests/ | measurement tests, the sequencer's restart bench and the planted faults |
+| tests/ | measurement and model tests, the planted faults, and the sequencer's planted bugs in tests/cases |
 | doc/ | datasheet figures, design review and design notes |

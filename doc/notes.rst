@@ -276,7 +276,8 @@ plate now runs the full height of Ccd under both capacitors.
 4.1 Release steps that did not add up
 -------------------------------------
 The first block run of the model released each wake-up step 2 us after the
-last. With en high and pre_lna still held, OUT drifted by 25 mV over 1.5 us, a
+last. With en high and pre_lna still held, OUT drifted by 25 mV over 1.5 us
+(tt, core extracted, model bench), a
 state that a real wake-up leaves after 240 ns, and the fitted tails of en and
 pre_lna took that drift as their own. Each block run now releases the first k
 steps at the sequencer's own offsets, and step k is run k less run k - 1, so
@@ -286,8 +287,9 @@ tail can differ from it.
 4.2 The first wake-up after reset starts from an arbitrary OUT
 --------------------------------------------------------------
 The model's first transistor run woke once after reset, as the power bench
-does. The operating point left OUT at -0.45 V with the follower off, so the
-en step was 1.1 V, against -57 to +125 mV in a wake-up after sleep. The
+does. The operating point left OUT at -0.45 V with the follower off (tt, core
+extracted, model bench), so the en step was 1.1 V, against -57 to +125 mV over
+the corners in a wake-up after sleep. The
 model's own wake run now repeats the first half of the wake bench (an awake
 phase with a 1 Vpp echo, the least sleep, the quiet wake-up judged at 20 us),
 and its block runs wake once before the measured wake-up.
@@ -319,7 +321,7 @@ window.
 
 4.5 Output budget of the routed sequencer
 -----------------------------------------
-The first flow constraints left the outputs 2 ns after the clock edge for the
+The first flow constraints (flow bench, routed) left the outputs 2 ns after the clock edge for the
 wires to the analog buffers. The slow corner gave -0.20 ns of setup slack on
 pre_lna and pre_drv, which the flow could not repair: the clock tree (0.55 ns),
 the set flop's clock to output (1.16 ns), the output buffer (0.24 ns) and the

@@ -321,11 +321,11 @@ window.
 
 4.5 Output budget of the routed sequencer
 -----------------------------------------
-The first flow constraints (flow bench, routed) left the outputs 2 ns after the clock edge for the
-wires to the analog buffers. The slow corner gave -0.20 ns of setup slack on
-pre_lna and pre_drv, which the flow could not repair: the clock tree (0.55 ns),
-the set flop's clock to output (1.16 ns), the output buffer (0.24 ns) and the
-uncertainty (0.25 ns) add up to 2.2 ns. The budget is now 4 ns, a fifth of the
-cycle. The same first run also left RX_EN's first synchroniser stage
-unconstrained. It now has a zero input delay as its reference and a 2 ns
-maximum delay in place of setup.
+The first flow constraints (flow bench, routed) left the outputs 2 ns after
+the clock edge for the wires to the analog buffers. The slow corner gave -0.20
+ns of setup slack on pre_lna and pre_drv, which the flow could not repair: the
+clock tree (0.55 ns), the set flop's clock to output (1.16 ns), the output
+buffer (0.24 ns) and the uncertainty (0.25 ns) add up to 2.2 ns. The budget is
+now 4 ns, a fifth of the cycle. The same first run also left RX_EN's first
+synchroniser stage unconstrained. It now has a zero input delay as its
+reference and a 2 ns maximum delay in place of setup.

@@ -19,8 +19,8 @@ cbus ROWBUS 0 4.5p
 * The cells are wired as in rx_analog, with each loop cut at one wire:
 * the LNA between the feedback divider (fbn) and the inverting gate (fbc),
 * the follower between the output (OUT) and its input device's source (outs).
-xsw   ROWBUS plate connect VDDA 0 rx_switch
-xbias VDDA 0 vbn vbp vmid vcmi vdrv bias_gen
+xsw   ROWBUS plate connect en vbus vplate VDDA 0 rx_switch
+xbias VDDA 0 vbn vbp vmid vcmi vdrv vbus vplate bias_gen
 xlna  VDDA 0 inp fbc lna_out en pre_lna vbn lna_core
 xcaps plate inp fbn lna_out drvin 0 lna_caps
 xpre  VDDA 0 inp fbn lna_out drvin vcmi vmid vdrv pre_lna pre_drv precharge

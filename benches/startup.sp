@@ -7,7 +7,7 @@
 
 * ---------------------------------------------------------------- supply and cell
 vdda VDDA 0 pwl(0 0 {ramp} {vdd})
-xbias VDDA 0 vbn vbp vmid vcmi vdrv bias_gen
+xbias VDDA 0 vbn vbp vmid vcmi vdrv vbus vplate bias_gen
 
 * gate load of the two mirror consumers
 cload_vbn vbn 0 0.4p

@@ -8,15 +8,17 @@
 .include $ROOT/benches/element.inc
 
 * ---------------------------------------------------------------- timing
-* One transient holds both wake-ups, because a reset of the circuit loses the
-* co-simulation. Each wake-up follows an awake phase with a 1 Vpp echo on the
+* One transient holds every wake-up, because a reset of the circuit loses the
+* co-simulation. The last two follow an awake phase with a 1 Vpp echo on the
 * bus and the least sleep (1 us, 50 clock edges).
 *   0.1 us     reset released; power-up counts as a reset, so the hold runs
-*   1.31 us    RX_EN rises, echo 2.0 to 3.5 us, RX_EN falls at 4.01 us
+*   1.31 us    first wake-up, its held levels judged; echo 2.0 to 3.5 us,
+*              RX_EN falls at 4.01 us
 *   5.01 us    quiet wake-up, judged to 25.01 us
 *   25.1 us    echo 25.1 to 26.6 us, RX_EN falls at 27.31 us
 *   28.31 us   wake-up with a 20 mVpp tone on the bus from 28.0 us, judged to 48.31 us
-* The clock runs in two trains and stops 0.6 us after each wake-up.
+* The clock runs in two trains, each to 1.3 us after a wake-up, so that a
+* READY count of up to 60 cycles still completes.
 
 * ---------------------------------------------------------------- supplies
 * VDDD defaults to VDDA; the supply crossings set it apart
@@ -26,8 +28,8 @@ vddd VDDD 0 {vddd}
 
 * ---------------------------------------------------------------- clock, reset, enable
 * 50 ohm sources with 1 ns edges
-vclk1 clk_src clk_mid pulse(0 {vddd} 5n 1n 1n 9n 20n 280)
-vclk2 clk_mid 0       pulse(0 {vddd} 25.005u 1n 1n 9n 20n 190)
+vclk1 clk_src clk_mid pulse(0 {vddd} 5n 1n 1n 9n 20n 316)
+vclk2 clk_mid 0       pulse(0 {vddd} 25.005u 1n 1n 9n 20n 231)
 rclk  clk_src CLK 50
 vrst  rst_src 0 pwl(0 0 100n 0 101n {vddd})
 rrst  rst_src RST_N 50
@@ -52,8 +54,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save OUT ROWBUS RX_EN READY xdut.pre_lna xdut.xana.lna_out xdut.xana.vmid
+save OUT ROWBUS RX_EN READY
++    xdut.en xdut.pre_lna xdut.pre_drv xdut.connect
++    xdut.xana.inp xdut.xana.fb xdut.xana.lna_out xdut.xana.drvin xdut.xana.plate
++    xdut.xana.vcmi xdut.xana.vmid xdut.xana.vdrv xdut.xana.vbus xdut.xana.vplate
 tran 0.2n 48.4u 0 2n
-wrdata wake.dat v(OUT) v(ROWBUS) v(RX_EN) v(READY) v(xdut.pre_lna) v(xdut.xana.lna_out) v(xdut.xana.vmid)
+wrdata wake.dat v(OUT) v(ROWBUS) v(RX_EN) v(READY)
++      v(xdut.en) v(xdut.pre_lna) v(xdut.pre_drv) v(xdut.connect)
++      v(xdut.xana.inp) v(xdut.xana.fb) v(xdut.xana.lna_out) v(xdut.xana.drvin) v(xdut.xana.plate)
++      v(xdut.xana.vcmi) v(xdut.xana.vmid) v(xdut.xana.vdrv) v(xdut.xana.vbus) v(xdut.xana.vplate)
 .endc
 .end

@@ -2,7 +2,7 @@
 * bias_gen.spice   beta-multiplier bias, start-up and level divider
 * ============================================================================
 
-.subckt bias_gen VDDA VSSA vbn vbp vmid vcmi vdrv
+.subckt bias_gen VDDA VSSA vbn vbp vmid vcmi vdrv vbus vplate
 
 * ---------------------------------------------------------------- beta multiplier
 * nfet side
@@ -28,27 +28,43 @@ xm6  kick   vbn  VSSA   VSSA sky130_fd_pr__nfet_01v8   w=2    l=1  nf=1 ad=0.58 
 xm7  vbp    kick VSSA   VSSA sky130_fd_pr__nfet_01v8   w=0.42 l=1  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1 ; tens of uA from vbp while kick is high
 
 * ---------------------------------------------------------------- level divider
-xr1   tap1  VSSA  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; 50 kohm, 3 uA string at tt, w = 0.69 for tap matching
-xr2   vcmi  tap1  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
-xr3   tap3  vcmi  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
-xr4   tap4  tap3  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
-xr5   tap5  tap4  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
-xr6   vmid  tap5  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
-xr7   tap7  vmid  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
-xr8   tap8  tap7  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
-xr9   vdrv  tap8  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
-xr10  tap10 vdrv  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
-xr11  tap11 tap10 VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
-xr12  VDDA  tap11 VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
+* Twelve 5 kohm segments, 30 uA at tt. The held nodes return up to 3 pC to
+* their taps when the precharge first closes, and a tap of 8 to 15 kohm
+* settles from that within a microsecond.
+xr1   tap1  VSSA  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; 5 kohm, w = 1.41 for tap matching
+xr2   vcmi  tap1  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
+xr3   tap3  vcmi  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
+xr4   tap4  tap3  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
+xr5   tap5  tap4  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
+* vbus at 11/24 of VDDA, between two halves of the sixth segment
+xr6a  vbus  tap5  VSSA    sky130_fd_pr__res_high_po w=1.41 l=9.87 ; half segment
+xr6b  vmid  vbus  VSSA    sky130_fd_pr__res_high_po w=1.41 l=9.87 ; half segment
+xr7   tap7  vmid  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
+xr8   tap8  tap7  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
+xr9   tap9  tap8  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
+xr10  tap10 tap9  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
+xr11  tap11 tap10 VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
+xr12  VDDA  tap11 VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
+
+* ---------------------------------------------------------------- driver level
+* The tap on this line sets VDRV. 2 kohm keeps it a separate node from the string.
+xrdrv tap9  vdrv  VSSA    sky130_fd_pr__res_high_po w=0.69 l=3.2 ; 2 kohm
+
+* ---------------------------------------------------------------- plate hold
+* vbus carries the bus current through Rbus, so the plate is held from a branch
+* of its own: 21 kohm and 10 pF pass 1/9 of the vbus ripple at 7.5 MHz.
+xrplate vbus vplate VSSA  sky130_fd_pr__res_high_po w=0.35 l=21 ; 21 kohm
 
 * ---------------------------------------------------------------- decoupling
 * Top plates face the reference nodes, so the bottom-plate parasitic of the
 * caps to VSSA is shorted and only the vbp cap keeps one.
-xcbn  vbn   VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 ; 10 pF: vbn noise reaches the follower 1:1
-xcbp  vbp   VDDA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=1 ; 2 pF, follows VDDA during a ramp
-xccmi vcmi  VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 ; 10 pF
-xcmid vmid  VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 ; 10 pF
-xcdrv vdrv  VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 ; 10 pF
+xcbn    vbn    VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 ; 10 pF: vbn noise reaches the follower 1:1
+xcbp    vbp    VDDA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=1 ; 2 pF, follows VDDA during a ramp
+xccmi   vcmi   VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=1 ; 2 pF, small against inp and fb
+xcmid   vmid   VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 ; 10 pF
+xcdrv   vdrv   VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 ; 10 pF
+xcbus   vbus   VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=10 ; 20 pF
+xcplate vplate VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 ; 10 pF
 cbot_vbp VDDA VSSA 40f ; bottom plate of xcbp, 2%
 
 * ---------------------------------------------------------------- wire loads
@@ -61,12 +77,15 @@ cw_stack2 stack2 VSSA 2f
 cw_vcmi   vcmi   VSSA 15f
 cw_vmid   vmid   VSSA 15f
 cw_vdrv   vdrv   VSSA 15f
+cw_vbus   vbus   VSSA 15f
+cw_vplate vplate VSSA 15f
 cw_tap1   tap1   VSSA 5f
 cw_tap3   tap3   VSSA 5f
 cw_tap4   tap4   VSSA 5f
 cw_tap5   tap5   VSSA 5f
 cw_tap7   tap7   VSSA 5f
 cw_tap8   tap8   VSSA 5f
+cw_tap9   tap9   VSSA 5f
 cw_tap10  tap10  VSSA 5f
 cw_tap11  tap11  VSSA 5f
 

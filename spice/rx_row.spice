@@ -4,8 +4,8 @@
 
 * ---------------------------------------------------------------- analog channel
 .subckt rx_analog VDDA VSSA ROWBUS OUT en pre_lna pre_drv connect
-xsw   ROWBUS plate connect VDDA VSSA rx_switch
-xbias VDDA VSSA vbn vbp vmid vcmi vdrv bias_gen
+xsw   ROWBUS plate connect en vbus vplate VDDA VSSA rx_switch
+xbias VDDA VSSA vbn vbp vmid vcmi vdrv vbus vplate bias_gen
 xlna  VDDA VSSA inp fb lna_out en pre_lna vbn lna_core
 xcaps plate inp fb lna_out drvin VSSA lna_caps
 xpre  VDDA VSSA inp fb lna_out drvin vcmi vmid vdrv pre_lna pre_drv precharge
@@ -18,6 +18,8 @@ cw_fb    fb    VSSA 20f
 cw_lna_out lna_out VSSA 40f
 cw_drvin drvin VSSA 20f
 cw_vbn   vbn   VSSA 50f
+cw_vbus  vbus  VSSA 20f
+cw_vplate vplate VSSA 20f
 .ends rx_analog
 
 * ---------------------------------------------------------------- macro

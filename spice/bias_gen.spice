@@ -63,7 +63,11 @@ xcbp    vbp    VDDA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=1 ; 2 pF, follows
 xccmi   vcmi   VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=1 ; 2 pF, small against inp and fb
 xcmid   vmid   VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 ; 10 pF
 xcdrv   vdrv   VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 ; 10 pF
-xcbus   vbus   VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=10 ; 20 pF
+* The LNA's tail couples about 0.4 pC into vcmi at step 1, and part of it reaches
+* vbus along the string, the bus level after it. 40 pF keeps that step small:
+* quiet settling at tt was 506, 419 and 362 ns with 10, 20 and 40 pF (wake
+* bench, core extracted).
+xcbus   vbus   VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=20 ; 40 pF
 xcplate vplate VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 ; 10 pF
 cbot_vbp VDDA VSSA 40f ; bottom plate of xcbp, 2%
 

@@ -329,3 +329,64 @@ buffer (0.24 ns) and the uncertainty (0.25 ns) add up to 2.2 ns. The budget is
 now 4 ns, a fifth of the cycle. The same first run also left RX_EN's first
 synchroniser stage unconstrained. It now has a zero input delay as its
 reference and a 2 ns maximum delay in place of setup.
+
+
+5 Input side and references
+===========================
+
+5.1 A bus limiter that moved every reference
+--------------------------------------------
+With the bus at vbus, nothing clips a 1.4 Vpp echo any more, and Cin carries
+inp below VSSA (see 5.2). The first design therefore added an lvt NMOS from
+VDDA to the bus with its gate on vmid, which sourced current into the bus once
+it fell about 0.4 V under vbus. It rectified the echo: the current returned
+through Rbus into the reference string, vbus rose by up to 137 mV during the
+echo and took about a microsecond to come back, and the quiet wake-up settled
+in 1825 ns (wake bench, tt, core extracted). The limiter was removed.
+
+5.2 inp below VSSA during a strong echo (open)
+----------------------------------------------
+At 0 V the bus was clipped at -0.6 V by the junctions of the gate and the
+clamps, which held inp at -0.27 V (echo bench, ff_cold). At vbus no junction
+conducts: the bus swings from 0.20 to 1.62 V at ff_cold and from 0.02 to
+1.48 V at ss_cold, so the strong burst is about 1.4 Vpp on the bus. inp, which
+rests at vcmi, follows the plate through Cin down to -0.36 V at ff_cold and
+-0.43 V at ss_cold, and forward-biases the drain junction of the inp precharge
+switch by that much. The switch belongs to precharge; the drvin switch's
+scheme, a device in a well of its own tied to the node, would remove the
+junction. Nothing on the bus side can lower the swing without a clamp that
+rectifies (5.1).
+
+5.3 The bus level moved after step 1
+------------------------------------
+When the LNA's tail turns on at step 1 it couples about 0.4 pC into inp and fb
+through the input pair, and vcmi, which still holds them, takes it up. On a
+string shared with vbus part of that charge reached vbus, the bus followed it
+through Rbus and the plate joined the bus at step 4, so OUT carried a tail of
+13 mV with a time constant near 0.5 us. With 10 pF on vbus the quiet wake-up
+settled in 506 ns and READY came 11.8 mV off (wake bench, tt, core extracted).
+
+A divider of its own for vcmi removed the coupling (400 and 492 ns, quiet and
+tone), but within 50 uA of standby it left both strings too soft for the
+charge that the precharge returns when it first closes after reset. The
+bench's operating point has pre_lna low, because the co-simulation holds its
+outputs at 0 there, so inp and fb start at 18 mV and lna_out at 53 mV, and the
+first closing returns about 3 pC to vcmi and, through Cin, 1.4 pC to the plate
+hold. The plate was then still 8 to 17 mV off at the first wake-up. A divider
+of its own for vbus at 7 uA failed the same way (27 mV off after the first
+closing, quiet settling 2538 ns). vbus therefore stays on the shared string
+with 40 pF, which settles in 350 to 363 ns quiet at every corner.
+
+5.4 A sampled plate hold
+------------------------
+Sampling the plate level when en rises, on 10 pF in rx_switch, kept the tail's
+charge away from vbus, but the bus level itself still moved (5.3), and the
+plate then met a bus that had drifted since the sample: quiet settling 694 ns
+against 525 ns without the sample (tt, 10 pF on vbus). The plate is held
+through its own branch without a sample.
+
+5.5 Gate noise at vbus
+----------------------
+An lvt gate of W = 10 um at vbus gave 2.9 nV/rtHz at the bus at ss_hot, where
+its Vgs is only 0.88 V, and the channel noise 7.15 nV/rtHz. At W = 20 um it
+gives 2.1 nV/rtHz and the channel 6.83 nV/rtHz (noise bench, core extracted).

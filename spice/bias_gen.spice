@@ -36,9 +36,10 @@ xr2   vcmi  tap1  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segmen
 xr3   tap3  vcmi  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
 xr4   tap4  tap3  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
 xr5   tap5  tap4  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
-* vbus at 11/24 of VDDA, between two halves of the sixth segment
-xr6a  vbus  tap5  VSSA    sky130_fd_pr__res_high_po w=1.41 l=9.87 ; half segment
-xr6b  vmid  vbus  VSSA    sky130_fd_pr__res_high_po w=1.41 l=9.87 ; half segment
+* vbus at 23/48 of VDDA, three quarters up the sixth segment: a 1.4 Vpp echo
+* then keeps the bus 50 mV above VSSA at ss_cold
+xr6a  vbus  tap5  VSSA    sky130_fd_pr__res_high_po w=1.41 l=15.42 ; three quarters of a segment
+xr6b  vmid  vbus  VSSA    sky130_fd_pr__res_high_po w=1.41 l=4.32  ; a quarter
 xr7   tap7  vmid  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
 xr8   tap8  tap7  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment
 xr9   tap9  tap8  VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segment

@@ -344,18 +344,26 @@ through Rbus into the reference string, vbus rose by up to 137 mV during the
 echo and took about a microsecond to come back, and the quiet wake-up settled
 in 1825 ns (wake bench, tt, core extracted). The limiter was removed.
 
-5.2 inp below VSSA during a strong echo (open)
-----------------------------------------------
+5.2 inp below VSSA during a strong echo
+---------------------------------------
 At 0 V the bus was clipped at -0.6 V by the junctions of the gate and the
 clamps, which held inp at -0.27 V (echo bench, ff_cold). At vbus no junction
-conducts: the bus swings from 0.20 to 1.62 V at ff_cold and from 0.02 to
-1.48 V at ss_cold, so the strong burst is about 1.4 Vpp on the bus. inp, which
-rests at vcmi, follows the plate through Cin down to -0.36 V at ff_cold and
--0.43 V at ss_cold, and forward-biases the drain junction of the inp precharge
-switch by that much. The switch belongs to precharge; the drvin switch's
-scheme, a device in a well of its own tied to the node, would remove the
-junction. Nothing on the bus side can lower the swing without a clamp that
-rectifies (5.1).
+conducts: the strong burst is about 1.4 Vpp on the bus, which swung from 0.20
+to 1.62 V at ff_cold, and inp, which rests at vcmi, followed the plate through
+Cin down to -0.36 V at ff_cold and -0.43 V at ss_cold. The inp precharge
+switch has its gate at 0 V while awake, so it turned on and fed charge from
+vcmi into inp at the hot corners: OUT stood 18.6 mV (ss_hot) and 15.0 mV
+(ff_hot) higher before the 60 mVpp burst than before the strong one
+(strong_echo_recovery, limit 10 mV). A burst of 1 Vpp on the bus gave -4.1 mV
+at ss_hot on the same circuit.
+
+Two lvt diodes in anti-parallel between the bus and vbus now clip the bus
+0.54 to 0.65 V either side of vbus, and their current stays between the bus
+and vbus, so unlike the clamp of 5.1 they do not rectify the echo into the
+references. The recovery is -3.0 mV at ss_hot and -1.4 mV at ff_hot. inp
+still reaches -0.32 V at ss_hot and -0.36 V at ss_cold, where lvt thresholds
+are highest, so the drain junction of the inp precharge switch is forward
+biased by that much. That switch belongs to precharge (open).
 
 5.3 The bus level moved after step 1
 ------------------------------------

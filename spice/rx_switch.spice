@@ -1,5 +1,5 @@
 * ============================================================================
-* rx_switch.spice  row-bus gate, clamps and Rbus
+* rx_switch.spice  row-bus gate, clamps, limiter and Rbus
 * ============================================================================
 .subckt rx_switch ROWBUS plate connect en vbus vplate VDDA VSSA
 
@@ -27,6 +27,18 @@ xs_bus clamp en_b vbus VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1
 * ---------------------------------------------------------------- bus restore
 * Rbus 20 kohm to vbus: tau near 150 ns with the bus, element and plate
 xrbus ROWBUS vbus VSSA sky130_fd_pr__res_high_po w=0.35 l=21
+
+* ---------------------------------------------------------------- limiter
+* Two lvt diodes in anti-parallel clip a strong echo 0.5 to 0.65 V either side
+* of vbus, which keeps inp from turning its precharge switch on through Cin.
+* Their current stays between the bus and vbus and nearly averages out, where a
+* clamp to VDDA rectified the echo and shifted every reference. At rest Vds is
+* zero. The upper one is twice as wide, because its source sits on vbus and
+* body effect raises its threshold.
+xs_down vbus vbus ROWBUS VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+xs_up ROWBUS ROWBUS vbus VSSA sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8
++ ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ---------------------------------------------------------------- drivers
 xi_conn connect_b connect VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1

@@ -5,6 +5,7 @@
 
 from devices import box, pin, snap
 from layers import CAPM, MET2, MET3, MET4, VIA2, VIA3
+from matching import check_group
 
 # ---------------------------------------------------------------- capacitor sides (um)
 CIN_SIDE = 49.85
@@ -30,7 +31,13 @@ TIE            = 2.00   # met4 tabs to ports and dummy ties
 WIRE           = 0.50   # out met2
 
 # ---------------------------------------------------------------- array
-UNITS = 5
+# F for Cf, G for a Cg unit, D for a dummy
+ARRAY = ("DDDDD",
+         "DGGGD",
+         "DGFGD",
+         "DGGGD",
+         "DDDDD")
+UNITS = len(ARRAY)
 CENTRE = UNITS // 2
 PITCH = (CF_SIDE + CG_SIDE) / 2 + LANDING_MARGIN + PLATE_SPACE + CAPM_ENCLOSURE
 SHEET = (UNITS - 1) * PITCH + CG_SIDE + 2 * SHEET_MARGIN
@@ -81,6 +88,13 @@ def port(cell, metal, name, x, y, width, height):
 
 
 def draw(library):
+    check_group("Cf and Cg array", ARRAY, "FG", units={"F": 1, "G": 8})
+    # the wiring below ties the outer ring as dummies and takes out from the centre
+    for j, row in enumerate(ARRAY):
+        for i, letter in enumerate(row):
+            edge = i in (0, UNITS - 1) or j in (0, UNITS - 1)
+            if (letter == "D") != edge or (letter == "F") != (i == j == CENTRE):
+                raise ValueError(f"unit ({i}, {j}) of the array is {letter}, which the wiring cannot take")
     cell = library.new_cell("lna_caps")
 
     # ------------------------------------------------------------ Cin, top left
@@ -145,7 +159,7 @@ def draw(library):
     for i in range(UNITS):
         for j in range(UNITS):
             x, y = centre(i, j)
-            mim(cell, x, y, CF_SIDE if (i, j) == (CENTRE, CENTRE) else CG_SIDE)
+            mim(cell, x, y, CF_SIDE if ARRAY[j][i] == "F" else CG_SIDE)
             for dx, dy in ((-1, 0), (1, 0), (0, -1), (0, 1)):
                 if i + dx not in (-1, UNITS) and j + dy not in (-1, UNITS):
                     continue

@@ -8,6 +8,7 @@ from collections import defaultdict
 import layers
 from devices import (IMPLANT, TAP_WIDTH, box, guard_ring, mos_row, pin, res_high_po,
                      ring_sides, row_reach, row_width, via)
+from matching import check_group
 
 # ---------------------------------------------------------------- floor plan
 RING_GAP = 0.6          # row wires to the inner edge of their ring
@@ -19,6 +20,12 @@ TRACK = 0.4             # met3 tracks and met4 runs
 PITCH = 0.8
 BUS = 0.5               # met2 buses of the large rows
 EDGE = RING + WELL + IMPLANT    # a ring's outer edge to the diff inside
+
+# ---------------------------------------------------------------- matched groups
+# A for the inp or left device, B for the fb or right one
+QUAD = ("BBBBAAAAAAAABBBB", "AAAABBBBBBBBAAAA")     # lower row, then upper
+SINKS = "AABBBBAA"
+SOURCES = "ABBA"
 
 
 def fingers(pattern, devices, start, dummy=None):
@@ -113,6 +120,9 @@ class Wiring:
 
 
 def draw(library):
+    check_group("input quad", QUAD, "AB")
+    check_group("folding sinks", (SINKS,), "AB")
+    check_group("top sources m7 and m8", (SOURCES,), "AB")
     cell = library.new_cell("lna_core")
     wiring = Wiring(cell)
     row, track, run = wiring.row, wiring.track, wiring.run
@@ -131,7 +141,7 @@ def draw(library):
     # ---------------------------------------------------------------- sinks and NMOS cascodes
     sink = {"A": ("mir", "VSSA", "fold_l"), "B": ("mir", "VSSA", "fold_r")}
     sinks = row("nfet_01v8", quad_x - 0.1, RING + WELL, 24, 2,
-                fingers("AABBBBAA", sink, "VSSA", "VSSA"),
+                fingers(SINKS, sink, "VSSA", "VSSA"),
                 buses=["VSSA", "fold_l", "fold_r"], bus_width=BUS)
     upper = sinks.bounds[3] + ROW_GAP
     # m5 and m6 have no dummies: a shorted dummy would hang its gate on a folding node.
@@ -183,9 +193,9 @@ def draw(library):
                    li_stripes=("fold_l", "fold_r"))
     quad_bottom = max(nmos[3], replica[3]) + BLOCK_GAP + RING + WELL
     lower = row("pfet_01v8", quad_x, quad_bottom, 23.5, 0.25,
-                fingers("BBBBAAAAAAAABBBB", pair, "tail", "tail"), flip=True, **options)
+                fingers(QUAD[0], pair, "tail", "tail"), flip=True, **options)
     higher = mos_row(cell, "pfet_01v8", quad_x, lower.diff[3] + 2.0 + 5 * BUS, 23.5, 0.25,
-                     *fingers("AAAABBBBBBBBAAAA", pair, "tail", "tail"), **options)
+                     *fingers(QUAD[1], pair, "tail", "tail"), **options)
     wiring.register(higher)
     quad = wiring.ring("n", "tail", [lower, higher])
 
@@ -201,7 +211,7 @@ def draw(library):
     # m7 and m8 as ABBA with their drains outside, so the dummies sit on src_l.
     source = {"A": ("vg_tail", "VDDA", "src_l"), "B": ("vg_tail", "VDDA", "src_r")}
     sources = row("pfet_01v8", block_x, quad_bottom, 26, 0.5,
-                  fingers("ABBA", source, "src_l", "src_l"),
+                  fingers(SOURCES, source, "src_l", "src_l"),
                   buses=["VDDA", "src_l", "src_r"], bus_width=BUS)
     small_column = (sources.bounds[2] + ROW_GAP, column[1])
     small_p = []

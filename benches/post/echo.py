@@ -12,10 +12,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, cycle_mean, load_table,  # noqa: E402
                      plateaus, require_ready, tone_amplitude)
+from stress import stress_figures  # noqa: E402
 
 CARRIER = 7.5e6
 PERIOD = 1 / CARRIER
 COLUMNS = ("time", "v(OUT)", "v(ROWBUS)", "v(READY)", "v(env)")
+SIGNALS = ("rowbus", "xdut.xana.plate", "xdut.xana.inp", "xdut.xana.fb",
+           "xdut.xana.lna_out", "xdut.xana.drvin")
 
 
 def burst_gain_db(t, out, bus, start):
@@ -45,6 +48,12 @@ def main(folder):
     print(f"gain_db = {gain:.3f}")
     print(f"recovery_gain_db = {after:.3f}")
     print(f"recovery_offset_mv = {(return_level - before_level) * 1e3:.2f}")
+
+    stress, forward = stress_figures(folder, SIGNALS)
+    print(f"stress_v = {stress[0]:.4f}")
+    print(f"forward_mv = {forward[0] * 1e3:.1f}")
+    print(f"largest terminal voltage: {stress[2]} of {stress[1]} at {stress[3] * 1e6:.4f} us")
+    print(f"largest forward bias: junction {forward[2]} of {forward[1]} at {forward[3] * 1e6:.4f} us")
 
 
 if __name__ == "__main__":

@@ -95,22 +95,28 @@ def test_stress_picks_the_worst_in_either_order():
 def test_forward_bias_sign_per_device_kind():
     # mid 0.3 V below ground: the NMOS drain junction conducts forward
     mid = np.where(TIME > 0.5e-6, -0.3, 0.5)
-    volts, name, junction, at = worst_forward(case_devices(), waves(**{"xdut.mid": mid}), TIME)
+    volts, name, junction, at = worst_forward(case_devices(), waves(**{"xdut.mid": mid}), TIME, SIGNALS)
     assert volts == pytest.approx(0.3)
     assert (name, junction) == ("xdut.xs.xn", "bd")
     assert at > 0.5e-6
     # mid 0.25 V above VDDA: the PMOS drain in its VDDA well and the p-well diode
     mid = np.where(TIME > 0.5e-6, 2.05, 0.5)
-    volts, name, junction, _ = worst_forward(case_devices(), waves(**{"xdut.mid": mid}), TIME)
+    volts, name, junction, _ = worst_forward(case_devices(), waves(**{"xdut.mid": mid}), TIME, SIGNALS)
     assert volts == pytest.approx(0.25)
     assert name in ("xdut.xs.xp", "xdut.xd")
 
 
-def test_reverse_biased_junctions_give_no_positive_figure():
-    # every junction reverse biased but the grounded source of xm, at 0 V
-    volts, name, junction, _ = worst_forward(case_devices(), waves(), TIME)
-    assert volts == pytest.approx(0.0)
-    assert (name, junction) == ("xdut.xm", "bs")
+def test_reverse_biased_junctions_give_a_negative_figure():
+    volts, _, _, _ = worst_forward(case_devices(), waves(), TIME, SIGNALS)
+    assert volts == pytest.approx(-0.5)
+
+
+def test_junction_off_the_signal_nodes_is_left_out():
+    # xm's drain junction on out conducts, but neither of its sides is a signal node
+    table = waves(out=np.full_like(TIME, -0.4))
+    volts, name, _, _ = worst_forward(case_devices(), table, TIME, SIGNALS)
+    assert volts == pytest.approx(-0.5)
+    assert name != "xdut.xm"
 
 
 def test_missing_waveform_fails():

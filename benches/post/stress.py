@@ -198,23 +198,30 @@ def worst_stress(devices, table, time):
     return best
 
 
-def worst_forward(devices, table, time):
-    """Largest forward bias of a drain, source or diode junction.
+def worst_forward(devices, table, time, signals):
+    """Largest forward bias of a drain, source or diode junction with a side
+    on a signal node.
 
     Returns (volts, device name, junction, time of the peak). A junction
     that stays reverse biased gives a negative value.
     """
     _check(table, devices)
+    signals = set(signals)
     best = (-np.inf, None, None, None)
     for device in devices:
-        v = [_voltage(table, n, len(time)) for n in device.nodes]
+        nodes = device.nodes
+        v = [_voltage(table, name, len(time)) for name in nodes]
         if device.kind == "nmos":
-            junctions = (("bd", v[3] - v[0]), ("bs", v[3] - v[2]))
+            junctions = (("bd", (nodes[0], nodes[3]), v[3] - v[0]),
+                         ("bs", (nodes[2], nodes[3]), v[3] - v[2]))
         elif device.kind == "pmos":
-            junctions = (("db", v[0] - v[3]), ("sb", v[2] - v[3]))
+            junctions = (("db", (nodes[0], nodes[3]), v[0] - v[3]),
+                         ("sb", (nodes[2], nodes[3]), v[2] - v[3]))
         else:
-            junctions = (("ak", v[0] - v[1]),)
-        for junction, value in junctions:
+            junctions = (("ak", nodes, v[0] - v[1]),)
+        for junction, sides, value in junctions:
+            if not signals & set(sides):
+                continue
             i = int(np.argmax(value))
             if value[i] > best[0]:
                 best = (float(value[i]), device.name, junction, float(time[i]))
@@ -253,4 +260,4 @@ def stress_figures(folder, signals, deck="run.sp", waves="stress.dat"):
     data = load_waveforms(folder / waves)
     table = waveform_table(data)
     return (worst_stress(devices, table, data["time"]),
-            worst_forward(devices, table, data["time"]))
+            worst_forward(devices, table, data["time"], signals))

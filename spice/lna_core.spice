@@ -13,8 +13,8 @@ xm1 fold_l inp tail tail sky130_fd_pr__pfet_01v8 w=376 l=0.25 nf=16
 * inverting input, from the feedback divider
 xm2 fold_r fb tail tail sky130_fd_pr__pfet_01v8 w=376 l=0.25 nf=16
 + ad=54.52 as=61.33 pd=380.6 ps=428.2 nrd=0.0007713 nrs=0.0007713 sa=0 sb=0 sd=0 mult=1 m=1
-* tail 0.70 mA planned (0.75 at tt), gm/ID 10 at L 0.5: vdsat 0.16 V in 0.49 V
-* of room at ss_cold; 24 units of the diode, not 20, because its Vsd is 0.4 V lower
+* tail 0.70 mA planned (0.75 at tt), gm/ID 10 at L 0.5: vdsat 0.15 V in 0.35 V
+* of Vsd at ss_cold; 24 units of the diode, not 20, because its Vsd is 0.4 V lower
 xmtail tail vg_tail VDDA VDDA sky130_fd_pr__pfet_01v8 w=384 l=0.5 nf=16
 + ad=55.68 as=62.64 pd=388.6 ps=437.2 nrd=0.0007552 nrs=0.0007552 sa=0 sb=0 sd=0 mult=1 m=1
 

@@ -22,6 +22,8 @@ FRAME = 50e-6
 SOUND = 1540.0                  # m/s, soft tissue
 ATTENUATION = 0.5               # dB / (cm MHz), one way
 FRACTIONAL_BANDWIDTH = 0.45     # -6 dB, the element's
+BAND = (3.4e6, 11.6e6)          # the element's -6 dB band
+BAND_ORDER = 4
 FRAMES = 4
 SCENE_SEED = 7
 
@@ -88,11 +90,49 @@ def linear_output(channel, bus):
     return np.fft.irfft(np.fft.rfft(bus, padded) * channel.response(freq), padded)[: bus.size]
 
 
+def band_gain(freq, band=BAND, order=BAND_ORDER):
+    """Magnitude of a Butterworth band-pass, 3 dB down at the band's edges.
+
+    It is applied with zero phase. A brick-wall band rings for microseconds
+    and carried a compressed echo's error into its neighbours' windows.
+    """
+    freq = np.asarray(freq, dtype=float)
+    low, high = band
+    with np.errstate(divide="ignore"):
+        x = (freq**2 - low * high) / (freq * (high - low))
+    return np.where(freq > 0, 1 / np.sqrt(1 + x ** (2 * order)), 0.0)
+
+
+def noise_bandwidth(band=BAND, order=BAND_ORDER):
+    freq = np.linspace(0, 10 * band[1], 200001)
+    return float(np.sum(band_gain(freq, band, order) ** 2) * (freq[1] - freq[0]))
+
+
+def band_limit(wave, rate=RATE, band=BAND):
+    """The part of a wave within the band, by FFT over twice its length."""
+    wave = np.asarray(wave, dtype=float)
+    padded = 2 * wave.size
+    freq = np.fft.rfftfreq(padded, 1 / rate)
+    return np.fft.irfft(np.fft.rfft(wave, padded) * band_gain(freq, band), padded)[: wave.size]
+
+
+def rms(wave):
+    return math.sqrt(np.mean(np.square(wave)))
+
+
 def snr_db(signal, error):
     power = np.sum(error**2)
     if power == 0:
         return math.inf
     return 10 * math.log10(np.sum(signal**2) / power)
+
+
+def output_noise(channel, count, seed):
+    """rms of the noise alone at OUT in one frame's seed, within the band
+    and over the whole record."""
+    quiet = np.zeros(count)
+    alone = channel.output(RATE, quiet, np.random.default_rng(seed)) - channel.output(RATE, quiet)
+    return rms(band_limit(alone)), rms(alone)
 
 
 def windows(echoes, t, name):
@@ -105,25 +145,30 @@ def windows(echoes, t, name):
 
 
 def replay(channel, frames=FRAMES):
-    """Echo SNR of each named echo and of each whole frame, in dB."""
+    """Echo SNR of each named echo and of each whole frame, in dB, within
+    the element's band, and the output noise of each frame, rms over the
+    band and over the whole record."""
     t = np.arange(int(round(FRAME * RATE))) / RATE
     echoes = carotid_scene(np.random.default_rng(SCENE_SEED))
     signals = bus_signal(echoes, t)
     bus = sum(signals.values())
     ideal = {name: linear_output(channel, wave) for name, wave in signals.items()}
     ideal_all = sum(ideal.values())
+    ideal_band = {name: band_limit(wave) for name, wave in ideal.items()}
+    ideal_all_band = band_limit(ideal_all)
     names = list(signals)
     table = {name: [] for name in names + ["frame"]}
-    outputs = []
+    outputs, noise = [], []
     for seed in range(1, frames + 1):
         out = channel.output(RATE, bus, np.random.default_rng(seed))
-        error = out - ideal_all
+        error = band_limit(out - ideal_all)
         for name in names:
             mask = windows(echoes, t, name)
-            table[name].append(snr_db(ideal[name][mask], error[mask]))
-        table["frame"].append(snr_db(ideal_all, error))
+            table[name].append(snr_db(ideal_band[name][mask], error[mask]))
+        table["frame"].append(snr_db(ideal_all_band, error))
         outputs.append(out)
-    return t, echoes, table, outputs, ideal_all
+        noise.append(output_noise(channel, t.size, seed))
+    return t, echoes, table, outputs, ideal_all, noise
 
 
 # ---------------------------------------------------------------- report
@@ -144,6 +189,16 @@ def print_table(channel, echoes, table):
             amplitude = f"{max(peaks):.2f}"
         cells = "".join(f"  {value:8.1f}" for value in values)
         print(f"{name:12s} {depth:>12s} {amplitude:>11s}{cells}")
+
+
+def print_noise(noise, rate=RATE, length=FRAME, band=BAND):
+    in_band = np.mean([pair[0] for pair in noise])
+    whole = np.mean([pair[1] for pair in noise])
+    print(f"Band {band[0] / 1e6:.1f} to {band[1] / 1e6:.1f} MHz, the element's, as a "
+          f"Butterworth band-pass of order {BAND_ORDER} ({noise_bandwidth() / 1e6:.2f} MHz "
+          f"of noise bandwidth)")
+    print(f"Output noise in the band {in_band * 1e6:.0f} uV rms, from {1e-3 / length:.0f} kHz "
+          f"to {rate / 2e6:.0f} MHz {whole * 1e6:.0f} uV rms")
 
 
 def plot(path, channel, t, outputs, ideal):
@@ -172,8 +227,9 @@ def main(arguments):
     if not arguments:
         raise ModelError("usage: frame.py CHANNEL_JSON [PNG]")
     channel = Channel.from_json(arguments[0])
-    t, echoes, table, outputs, ideal = replay(channel)
+    t, echoes, table, outputs, ideal, noise = replay(channel)
     print_table(channel, echoes, table)
+    print_noise(noise)
     if len(arguments) > 1:
         plot(arguments[1], channel, t, outputs, ideal)
 

@@ -18,27 +18,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "post"))
 from measure import compression_point  # noqa: E402
-from rx_channel import Channel, ModelError, density_estimate, noise_density  # noqa: E402
+from rx_channel import (Channel, ModelError, density_estimate, noise_density,  # noqa: E402
+                        tone_gain)
 
 CARRIER = 7.5e6
 RATE = 500e6
 BAND = (3.4e6, 11.6e6)          # the element's -6 dB band
 
 
-def tone_gain(channel, amplitude, cycles=60):
-    """Gain at the carrier for a bus tone of the given peak amplitude."""
-    count = int(round(cycles / CARRIER * RATE))
-    t = np.arange(count) / RATE
-    out = channel.output(RATE, amplitude * np.sin(2 * math.pi * CARRIER * t))
-    tail = t >= t[-1] - 20 / CARRIER
-    phase = 2 * math.pi * CARRIER * t[tail]
-    return 2 * abs(np.mean((out[tail] - out[tail].mean()) * np.exp(-1j * phase))) / amplitude
-
-
 def compression_record(channel):
-    """Gain from 10 mVpp to 1 Vpp; the model's 1 dB point against its fit."""
+    """Gain from 10 mVpp to 1 Vpp; the model's 1 dB point and its gain at
+    each tone step against the steps measured on the transistors."""
     amplitudes = np.geomspace(5e-3, 0.5, 41)
-    gains = np.array([tone_gain(channel, a) for a in amplitudes])
+    gains = np.array([tone_gain(channel, a, CARRIER, RATE) for a in amplitudes])
     print("Compression sweep at 7.5 MHz (bus mVpp, gain dB, OUT mVpp)")
     for amplitude, gain in zip(amplitudes[::4], gains[::4]):
         print(f"  {2e3 * amplitude:8.1f}  {20 * math.log10(gain):7.2f}  "
@@ -49,9 +41,17 @@ def compression_record(channel):
         return False
     error = 2 * point / channel.in_1db_vpp - 1
     verdict = "met" if abs(error) < 0.03 else "MISSED"
-    print(f"  1 dB point of the model {2e3 * point:.1f} mVpp against the fitted "
+    print(f"  1 dB point of the model {2e3 * point:.1f} mVpp against the measured "
           f"{1e3 * channel.in_1db_vpp:.1f} mVpp ({100 * error:+.1f}%, within 3%: {verdict})")
-    return verdict == "met"
+    rows = np.asarray(channel.compression)
+    carrier_db = 20 * math.log10(abs(channel.response(CARRIER)))
+    wanted = carrier_db + 20 * np.log10(rows[:, 1] / rows[0, 1])
+    found = np.array([20 * math.log10(tone_gain(channel, a, CARRIER, RATE)) for a in rows[:, 0]])
+    gap = float(np.max(np.abs(found - wanted)))
+    fits = "met" if gap < 0.1 else "MISSED"
+    print(f"  gain at the {rows.shape[0]} tone steps against the steps' own, largest gap "
+          f"{gap:.3f} dB (within 0.1 dB: {fits})")
+    return verdict == "met" and fits == "met"
 
 
 def spectrum_record(channel, length=2e-3, seed=11):

@@ -19,12 +19,12 @@ set wr_vecnames
 option numdgt=8
 
 * bus to OUT, on the grid of the noise run
-ac dec 10 1k 1g
+ac dec 40 1k 1g
 let h_re = real(v(OUT) / v(ROWBUS))
 let h_im = imag(v(OUT) / v(ROWBUS))
 wrdata response.dat h_re h_im
 
-noise v(OUT) vsrc dec 10 1k 1g
+noise v(OUT) vsrc dec 40 1k 1g
 setplot noise1
 wrdata output_noise.dat onoise_spectrum
 .endc

@@ -13,13 +13,14 @@
 * ---------------------------------------------------------------- timing
 * The first half of the wake bench: an awake phase with a 1 Vpp echo from 2.0
 * to 3.5 us, RX_EN low from 4.01 to 5.01 us (the least sleep), and the quiet
-* wake-up judged to 25.01 us. The clock stops 0.6 us after RX_EN.
+* wake-up judged to 25.01 us. The clock stops 1.4 us after RX_EN, so that a
+* READY as late as 50 cycles still rises with the clock running.
 
 * ---------------------------------------------------------------- supplies, clock, reset, enable
 .param vddd = {vdd}
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
-vclk  clk_src 0 pulse(0 {vddd} 5n 1n 1n 9n 20n 280)
+vclk  clk_src 0 pulse(0 {vddd} 5n 1n 1n 9n 20n 320)
 rclk  clk_src CLK 50
 vrst  rst_src 0 pwl(0 0 100n 0 101n {vddd})
 rrst  rst_src RST_N 50

@@ -329,3 +329,60 @@ buffer (0.24 ns) and the uncertainty (0.25 ns) add up to 2.2 ns. The budget is
 now 4 ns, a fifth of the cycle. The same first run also left RX_EN's first
 synchroniser stage unconstrained. It now has a zero input delay as its
 reference and a 2 ns maximum delay in place of setup.
+
+5 Model compression, noise band and poles
+=========================================
+
+5.1 Compression from one knee
+-----------------------------
+The model compressed the bus signal with a tanh whose fundamental is 1 dB down
+at the measured 1 dB point. At tt (model bench, core extracted) it gave 14.29
+dB at 383 mVpp on the bus, where the transistors' tone steps gave 10.65 dB,
+and OUT swung down to -0.20 V. The transistors keep their gain within 0.1 dB
+up to 143 mVpp and then lose about 2 dB for every 60 mVpp: OUT's rising edge
+is slew limited into 300 pF and its floor sits at 19 mV, which a tanh does not
+resemble. The model now scales the signal by the tone steps' own gain and
+phase at its envelope, and clips OUT at the lowest and highest level that it
+reached during the steps. At tt it gives 10.57 dB at 383 mVpp and follows
+every step within 0.08 dB, and within 0.134 dB at the worst corner (ss_cold).
+That remainder is the difference between the .ac gain and the transient gain
+of the smallest step.
+
+5.2 Echo SNR over 250 MHz of noise
+----------------------------------
+The frame replay counted the noise of its whole record, 20 kHz to 250 MHz,
+in every echo's SNR (414 uV rms at OUT at tt), while the echo lies within the
+element's band of 3.4 to 11.6 MHz (147 uV rms). Signal and error now pass a
+band-pass of that band before the SNR, and the replay prints the band and the
+rms noise under its table.
+
+5.3 A brick-wall band spread the lens echo's error
+--------------------------------------------------
+The first band limit zeroed the spectrum outside 3.4 to 11.6 MHz. Its ringing
+carried the error of the compressed lens echo at 0.6 us into the skin's
+window at 3 us, and the skin's SNR fell to 28.0 dB (model fitted at tt, frame
+1), against 46.4 dB with no band at all. The band is now a Butterworth
+band-pass of order 4, applied with zero phase, whose response dies out within
+a few hundred ns. The skin's SNR is 53.8 dB.
+
+5.4 A pole pair with false peaking
+----------------------------------
+Two poles fitted from 100 kHz to the -3 dB frequency formed a pair of Q 1.15
+at tt and 1.68 at ff_cold, a peak of 2.1 and 4.9 dB, where the .ac run peaks
+by 0.37 and 0.52 dB. Above its -3 dB frequency the channel falls faster than
+two poles can (phase -177 deg at 100 MHz at tt), and the fit raised the
+pair's Q to follow it. Up to twice the -3 dB frequency the model was 2.9 dB
+(tt) and 4.3 dB (ff_cold) off the transistors. The fit now takes the fewest
+poles, up to four, that follow the response within 0.1 dB from 100 kHz to
+twice the -3 dB frequency, by Levy's form with Sanathanan-Koerner reweighting,
+on a sweep of 40 points a decade. It takes four at every corner. The first
+pair lies at 51.5 to 86.9 MHz with Q 0.76 to 0.88, and the largest gap is
+0.077 to 0.138 dB (model bench, core extracted).
+
+5.5 The envelope of a tone switched on at once
+----------------------------------------------
+The model's gain at a table row first read 0.35% low in its test. The
+envelope comes from a Hilbert transform, and for a tone that starts or stops
+abruptly it is off by about 1/(pi w t) at a time t from the edge. The tones
+that measure the model's gain now rise and fall over 12 cycles of a raised
+cosine. The echoes of a frame are Gaussian pulses and need no such ramp.

@@ -207,6 +207,52 @@ def transistor_wake(folder, ready):
     return settle_time(t, data["v(OUT)"], wake, wake + REFERENCE, SETTLE_BAND)
 
 
+# ---------------------------------------------------------------- figures
+def print_small_signal(folder, freq, measured, gain, poles, white, corner_hz):
+    """Gain, bandwidth, peaking and output noise in the element's band, of
+    the model and of the transistors' .ac and .noise run, and the fit."""
+    model = pole_response(freq, gain, poles)
+    top = FIT_SPAN * bandwidth(freq, measured)
+    reference = np.interp(1e6, freq, np.abs(measured))
+    noise = load_table(folder / "output_noise.dat", ("frequency", "onoise_spectrum"))
+
+    def measured_noise(f):
+        return np.exp(np.interp(np.log(f), np.log(freq), np.log(noise["onoise_spectrum"])))
+
+    def model_noise(f):
+        return noise_density(f, white, corner_hz) * np.abs(pole_response(f, gain, poles))
+
+    print(f"gain_db = {20 * np.log10(abs(pole_response(CARRIER, gain, poles))):.3f}")
+    print(f"gain_transistor_db = {20 * np.log10(np.interp(CARRIER, freq, np.abs(measured))):.3f}")
+    print(f"gain_gap_db = {gain_gap_db(freq, measured, gain, poles, GAP_LOW, top):.3f}")
+    print(f"bw_mhz = {bandwidth(freq, model) / 1e6:.2f}")
+    print(f"bw_transistor_mhz = {top / FIT_SPAN / 1e6:.2f}")
+    print(f"peaking_db = {20 * np.log10(np.abs(model).max() / gain):.3f}")
+    print(f"peaking_transistor_db = {20 * np.log10(np.abs(measured).max() / reference):.3f}")
+    print(f"poles = {len(poles)}")
+    for number, (natural, q) in enumerate(pole_groups(poles), start=1):
+        print(f"pole{number}_mhz = {natural / 1e6:.2f}")
+        if q is not None:
+            print(f"pole{number}_q = {q:.3f}")
+    print(f"noise_white_nv = {white * 1e9:.3f}")
+    print(f"noise_corner_khz = {corner_hz / 1e3:.1f}")
+    print(f"noise_band_uv = {band_noise(model_noise) * 1e6:.1f}")
+    print(f"noise_band_transistor_uv = {band_noise(measured_noise) * 1e6:.1f}", flush=True)
+
+
+def print_compression(channel, table):
+    """Each tone step's gain on the transistors and on the model, and the
+    largest difference."""
+    print("tone step    bus (mVpp)  transistors (dB)  model (dB)")
+    worst = 0.0
+    for number, (amplitude, step_gain, _) in enumerate(table, start=1):
+        transistor_db = 20 * np.log10(step_gain)
+        model_db = 20 * np.log10(tone_gain(channel, amplitude, CARRIER))
+        worst = max(worst, abs(model_db - transistor_db))
+        print(f"{number:9d}  {2e3 * amplitude:12.1f}  {transistor_db:16.2f}  {model_db:10.2f}")
+    print(f"compression_gap_db = {worst:.3f}")
+
+
 # ---------------------------------------------------------------- main
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
@@ -222,33 +268,7 @@ def main():
 
     # the small-signal figures come first, so that a failed tail fit leaves them
     freq, measured, gain, poles, white, corner_hz = small_signal(folder)
-    top = FIT_SPAN * bandwidth(freq, measured)
-    reference = np.interp(1e6, freq, np.abs(measured))
-    model_level = np.abs(pole_response(freq, gain, poles)) / gain
-    print(f"gain_db = {20 * np.log10(abs(pole_response(CARRIER, gain, poles))):.3f}")
-    print(f"gain_transistor_db = {20 * np.log10(abs(np.interp(CARRIER, freq, measured))):.3f}")
-    print(f"gain_gap_db = {gain_gap_db(freq, measured, gain, poles, GAP_LOW, top):.3f}")
-    print(f"bw_mhz = {bandwidth(freq, pole_response(freq, gain, poles)) / 1e6:.2f}")
-    print(f"bw_transistor_mhz = {top / FIT_SPAN / 1e6:.2f}")
-    print(f"peaking_db = {20 * np.log10(model_level.max()):.3f}")
-    print(f"peaking_transistor_db = {20 * np.log10(np.abs(measured).max() / reference):.3f}")
-    print(f"poles = {len(poles)}")
-    for number, (natural, q) in enumerate(pole_groups(poles), start=1):
-        print(f"pole{number}_mhz = {natural / 1e6:.2f}")
-        if q is not None:
-            print(f"pole{number}_q = {q:.3f}")
-    print(f"noise_white_nv = {white * 1e9:.3f}")
-    print(f"noise_corner_khz = {corner_hz / 1e3:.1f}")
-    noise = load_table(folder / "output_noise.dat", ("frequency", "onoise_spectrum"))
-
-    def measured_noise(f):
-        return np.exp(np.interp(np.log(f), np.log(freq), np.log(noise["onoise_spectrum"])))
-
-    def model_noise(f):
-        return noise_density(f, white, corner_hz) * np.abs(pole_response(f, gain, poles))
-
-    print(f"noise_band_uv = {band_noise(model_noise) * 1e6:.1f}")
-    print(f"noise_band_transistor_uv = {band_noise(measured_noise) * 1e6:.1f}", flush=True)
+    print_small_signal(folder, freq, measured, gain, poles, white, corner_hz)
 
     start_level, fitted = release_steps(runs, events)
     last = runs[-1]
@@ -269,14 +289,7 @@ def main():
     for name, shift, amplitude, tau in fitted:
         print(f"step {name:8s} at {events[name] * 1e9:6.1f} ns: shift {shift * 1e3:7.2f} mV, "
               f"tail {amplitude * 1e3:7.2f} mV, tau {tau * 1e9:6.1f} ns")
-    print("tone step    bus (mVpp)  transistors (dB)  model (dB)")
-    worst = 0.0
-    for number, (amplitude, step_gain, _) in enumerate(table, start=1):
-        transistor_db = 20 * np.log10(step_gain)
-        model_db = 20 * np.log10(tone_gain(channel, amplitude, CARRIER))
-        worst = max(worst, abs(model_db - transistor_db))
-        print(f"{number:9d}  {2e3 * amplitude:12.1f}  {transistor_db:16.2f}  {model_db:10.2f}")
-    print(f"compression_gap_db = {worst:.3f}")
+    print_compression(channel, table)
     print(f"in_1db_mvpp = {in_1db * 1e3:.1f}")
     print(f"out_low_v = {limits[0]:.3f}")
     print(f"out_high_v = {limits[1]:.3f}")

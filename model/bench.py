@@ -44,11 +44,28 @@ class BenchError(RuntimeError):
 
 
 # ---------------------------------------------------------------- runs
+def cosim_link(folder):
+    """The compiled sequencer, linked into the run folder.
+
+    ngspice folds the case of d_cosim's path, so a project under a folder
+    with capitals would not find the design by its absolute path.
+    """
+    design = ROOT / "build" / "rtl" / "rx_sequencer_cosim.vvp"
+    if not design.is_file():
+        raise BenchError(f"no {design}: run make rtl")
+    link = folder / "sequencer.vvp"
+    if not link.exists():
+        link.symlink_to(design)
+    return "./sequencer.vvp"
+
+
 def write_deck(name, folder, tokens):
     """Copies a deck into the run folder with its paths and tokens filled in."""
     text = (DECKS / name).read_text()
     tokens = dict(tokens, SIGNOFF_HEADER=os.environ["SIGNOFF_HEADER"],
                   SIGNOFF_NETLIST=os.environ["SIGNOFF_NETLIST"], ROOT=str(ROOT))
+    if "$COSIM" in text:
+        tokens["COSIM"] = cosim_link(folder)
     for token, value in tokens.items():
         text = text.replace("$" + token, value)
     deck = folder / name

@@ -8,7 +8,7 @@
 
 * the sequencer's compiled design, as in the benches
 .model rx_seq_cosim d_cosim simulation="ivlng"
-+      sim_args=["$ROOT/build/rtl/rx_sequencer_cosim.vvp"]
++      sim_args=["$COSIM"]
 
 * ---------------------------------------------------------------- timing
 * The first half of the wake bench: an awake phase with a 1 Vpp echo from 2.0

@@ -139,3 +139,24 @@ def test_figures_from_files(tmp_path):
     (tmp_path / "stress.dat").write_text("time bus\n0 0.5 oops\n")
     with pytest.raises(MeasureError):
         stress_figures(tmp_path, SIGNALS)
+
+
+def test_thick_oxide_device_counts_for_junctions_only():
+    thick = Device("thick", "nmos", ("a", "bus", "s", "0"), thin=False)
+    thin = Device("thin", "nmos", ("a", "g", "bus", "0"))
+    table = {"a": np.full_like(TIME, 3.0), "bus": np.full_like(TIME, -0.2),
+             "s": np.zeros_like(TIME), "g": np.full_like(TIME, 1.0)}
+    volts, name, _, _ = worst_stress([thick, thin], table, TIME)
+    assert (name, volts) == ("thin", pytest.approx(3.2))
+    assert worst_forward([thick, thin], table, TIME, ("bus",))[1] == "thin"
+    with pytest.raises(MeasureError):
+        worst_stress([thick], table, TIME)
+
+
+def test_kit_device_ratings(tmp_path):
+    (tmp_path / "run.sp").write_text(
+        "* deck\nx1 a b c 0 sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5\n"
+        "x2 a b c 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n")
+    devices = {d.name: d for d in flatten(*read_netlist(tmp_path / "run.sp"))}
+    assert not devices["x1"].thin and devices["x2"].thin
+    assert devices["x1"].kind == devices["x2"].kind == "nmos"

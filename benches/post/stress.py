@@ -12,7 +12,8 @@ import numpy as np
 
 from measure import MeasureError, load_table
 
-MOS_1V8 = re.compile(r"sky130_fd_pr__([np])fet_01v8(_lvt|_hvt)?$")
+MOS = re.compile(r"sky130_fd_pr__([np])fet_(\w+)$")
+RATED_1V8 = ("01v8", "01v8_lvt", "01v8_hvt")
 DIODE = re.compile(r"sky130_fd_pr__diode_")
 PASSIVE = re.compile(r"sky130_fd_pr__(res_|cap_mim_)")
 GROUND = "0"
@@ -23,6 +24,7 @@ class Device:
     name: str
     kind: str       # nmos, pmos or diode
     nodes: tuple    # d, g, s, b for a MOS; anode, cathode for a diode
+    thin: bool = True   # a 1.8 V device, held to the terminal limit
 
 
 # ---------------------------------------------------------------- netlist
@@ -131,11 +133,12 @@ def flatten(subcircuits, elements, prefix="", mapping=None, devices=None):
                 raise MeasureError(f"{name}: {len(nodes)} nodes for {len(ports)} ports of {cell}")
             flatten(subcircuits, body, name + ".", dict(zip(ports, nodes)), devices)
             continue
-        mos = MOS_1V8.match(cell)
+        mos = MOS.match(cell)
         if mos:
             if len(nodes) != 4:
                 raise MeasureError(f"{name}: a MOS needs 4 nodes")
-            devices.append(Device(name, mos.group(1) + "mos", tuple(nodes)))
+            devices.append(Device(name, mos.group(1) + "mos", tuple(nodes),
+                                  mos.group(2) in RATED_1V8))
         elif DIODE.match(cell):
             if len(nodes) != 2:
                 raise MeasureError(f"{name}: a diode needs 2 nodes")
@@ -179,14 +182,14 @@ def _check(table, devices):
 
 
 def worst_stress(devices, table, time):
-    """Largest |Vgs|, |Vgd| or |Vds| of the MOS devices.
+    """Largest |Vgs|, |Vgd| or |Vds| of the 1.8 V MOS devices.
 
     Returns (volts, device name, pair, time of the peak).
     """
     _check(table, devices)
     best = (-1.0, None, None, None)
     for device in devices:
-        if device.kind not in ("nmos", "pmos"):
+        if device.kind not in ("nmos", "pmos") or not device.thin:
             continue
         d, g, s, _ = (_voltage(table, n, len(time)) for n in device.nodes)
         for pair, value in (("vgs", g - s), ("vgd", g - d), ("vds", d - s)):

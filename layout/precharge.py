@@ -1,7 +1,7 @@
 # ============================================================================
 # precharge.py  reset switches of the held nodes
 # ============================================================================
-"""NMOS below in a VSSA ring, PMOS above in a VDDA ring, xs_drva in its own well."""
+"""NMOS below in a VSSA ring, PMOS above in a VDDA ring."""
 
 import devices
 import layers
@@ -9,9 +9,6 @@ from devices import box, via
 
 # ---------------------------------------------------------------- rules (um)
 SHORT        = 0.15    # switch and inverter length
-DRVA_LENGTH  = 0.50
-DRVA_WIDTH   = 8.0
-DRVB_WIDTH   = 4.0
 SWITCH_WIDTH = 1.0
 INVERTER_N   = 0.42
 INVERTER_P   = 0.84
@@ -21,9 +18,7 @@ TRACK        = 0.40    # from the column's middle to each met3 track
 WIRE         = 0.40    # met3 tracks
 STRAP        = 0.30    # met1 strap extensions
 CLEAR        = 0.20    # ring's inner edge beyond the outermost wire
-WELL_GAP     = 1.32    # nwell.2a is 1.27 between wells on different nets
-TAP_GAP      = 0.40    # drvin tap beside xs_drva's diffusion
-BUS_NEAR     = 0.80    # first bus centre from the diffusion
+RING_GAP     = 0.30    # VSSA ring to the VDDA well (difftap.11 asks 0.13)
 PIN          = 0.40    # pin length along a port wire
 
 TAP_WIDTH = devices.TAP_WIDTH
@@ -31,18 +26,16 @@ WELL_OVER = devices.WELL_OVER
 STRIPE    = devices.STRIPE
 
 # ---------------------------------------------------------------- placement
-# xs_drva's gate strap lines up with xs_drvb's, and its drvin bus with xs_drvn's,
-# so that both nets join in straight bars. That sets the PMOS row's height.
-ORIGIN_X = 0.99    # with NMOS_Y, the lower left corner at (0, 0)
-NMOS_Y   = 1.32
-DRVA_Y   = NMOS_Y + SWITCH_WIDTH + 2 * BUS_NEAR
-PMOS_Y   = DRVA_Y + DRVA_WIDTH - DRVB_WIDTH
-DRVA_WELL_RIGHT = ORIGIN_X + devices.row_width(1, DRVA_LENGTH) + WELL_OVER
-FIRST = DRVA_WELL_RIGHT + WELL_GAP + WELL_OVER + TAP_WIDTH + CLEAR + HALF_SPAN
+# NMOS_Y and FIRST put the lower left corner of the cell at (0, 0). The PMOS row
+# sits just far enough up for its well to clear the VSSA ring.
+NMOS_Y = 1.32
+BUS_REACH = devices.row_reach(["gate"], ["one", "two"])[0]
+PMOS_Y = NMOS_Y + SWITCH_WIDTH + 2 * (BUS_REACH + CLEAR + TAP_WIDTH) + WELL_OVER + RING_GAP
+FIRST = HALF_SPAN + CLEAR + TAP_WIDTH + WELL_OVER
 
 
 def middle(index):
-    """Centre of the diffusion in column index (0 is the one after xs_drva)."""
+    """Centre of the diffusion in column index."""
     return FIRST + index * PITCH
 
 
@@ -87,9 +80,9 @@ def draw(library):
     cell = library.new_cell("precharge")
 
     # ------------------------------------------------------------ devices
-    # Columns: 0 drive, 1 drive inverter, 2 LNA inverter, 3 out, 4 inp, 5 fb.
+    # Columns: 0 drvin, 1 drive inverter, 2 LNA inverter, 3 out, 4 inp, 5 fb.
     drvn = nmos(cell, 0, "nfet_01v8_lvt", SWITCH_WIDTH, "pre_drv", ["drvin", "vdrv"])
-    drvb = pmos(cell, 0, DRVB_WIDTH, "pre_drv_b", ["drv_mid", "vdrv"])
+    drvp = pmos(cell, 0, SWITCH_WIDTH, "pre_drv_b", ["drvin", "vdrv"])
     drive_n = nmos(cell, 1, "nfet_01v8", INVERTER_N, "pre_drv", ["pre_drv_b", "VSSA"])
     drive_p = pmos(cell, 1, INVERTER_P, "pre_drv", ["pre_drv_b", "VDDA"])
     lna_n = nmos(cell, 2, "nfet_01v8", INVERTER_N, "pre_lna", ["pre_lna_b", "VSSA"])
@@ -99,8 +92,6 @@ def draw(library):
     # inp and fb are translated copies, so their release charges match.
     inp = nmos(cell, 4, "nfet_01v8", SWITCH_WIDTH, "pre_lna", ["inp", "vcmi"])
     fb = nmos(cell, 5, "nfet_01v8", SWITCH_WIDTH, "pre_lna", ["fb", "vcmi"])
-    drva = devices.mos_row(cell, "pfet_01v8", ORIGIN_X, DRVA_Y, DRVA_WIDTH, DRVA_LENGTH,
-                           ["pre_drv_b"], ["drvin", "drv_mid"])
 
     # ------------------------------------------------------------ VSSA ring
     inside = (span(0)[0], drvn.strap["pre_drv"][1], span(5)[1], drvn.bus["vdrv"][3])
@@ -109,7 +100,7 @@ def draw(library):
     vssa_sides = devices.ring_sides(*vssa_ring)
 
     # ------------------------------------------------------------ VDDA ring and well
-    inside = (span(0)[0], drvb.bus["vdrv"][1], span(3)[1], drvb.strap["pre_drv_b"][3])
+    inside = (span(0)[0], drvp.bus["vdrv"][1], span(3)[1], drvp.strap["pre_drv_b"][3])
     vdda_ring = devices.grow(inside, CLEAR)
     devices.guard_ring(cell, "n", *vdda_ring, metal="rbt")
     vdda_sides = devices.ring_sides(*vdda_ring)
@@ -122,33 +113,19 @@ def draw(library):
         box(cell, layers.MET1, stripe - STRIPE / 2, min(row.bus[net][1], side[1]),
             stripe + STRIPE / 2, max(row.bus[net][3], side[3]))
 
-    # ------------------------------------------------------------ xs_drva's own well
-    # The well is tied to drvin through its own tap, beside the drvin stripe.
-    tap_right = drva.diff[0] - TAP_GAP
-    drvin_tap = devices.tap(cell, "n", tap_right - TAP_WIDTH, drva.diff[1], tap_right, drva.diff[3])
-    devices.nwell(cell, drvin_tap[0] - WELL_OVER, drva.diff[1] - WELL_OVER,
-                  drva.diff[2] + WELL_OVER, drva.diff[3] + WELL_OVER)
-    tap_middle = (drvin_tap[0] + drvin_tap[2]) / 2
-    tie_y = (drva.diff[1] + drva.diff[3]) / 2
-    box(cell, layers.MET1, tap_middle, tie_y - STRAP / 2, drva.stripes[0], tie_y + STRAP / 2)
-
-    # ------------------------------------------------------------ drive column
-    # pre_drv_b runs in met1 from xs_drva's strap over the ring's bare left side.
-    drive_a = middle(1) - TRACK
-    extend(cell, layers.MET1, drva.strap["pre_drv_b"], drva.strap["pre_drv_b"][0], drvb.strap["pre_drv_b"][0])
-    extend(cell, layers.MET1, drvb.strap["pre_drv_b"], drvb.strap["pre_drv_b"][0], drive_a + WIRE / 2)
-    extend(cell, layers.MET2, drva.bus["drvin"], drva.bus["drvin"][0], drvn.bus["drvin"][0])
-
-    drv_mid_x = (drva.diff[0] + drva.diff[2]) / 2
-    riser(cell, drv_mid_x, [(centre_y(drva.bus["drv_mid"]), "met2"), (centre_y(drvb.bus["drv_mid"]), "met2")])
-    extend(cell, layers.MET2, drvb.bus["drv_mid"], drv_mid_x - WIRE / 2, drvb.bus["drv_mid"][0])
-
     # ------------------------------------------------------------ inverters
     # Each output track climbs from both drains to the gates it drives; the
-    # input track beside it climbs from the NMOS strap to the PMOS strap.
+    # input track beside it climbs from the NMOS strap to the PMOS strap. The
+    # PMOS switch straps sit level with the inverters' own, so they are reached
+    # in met2.
+    drive_a = middle(1) - TRACK
+    drvp_gate = middle(0) + TRACK
+    drvp_y = centre_y(drvp.strap["pre_drv_b"])
     riser(cell, drive_a, [(centre_y(drive_n.bus["pre_drv_b"]), "met2"),
                           (centre_y(drive_p.bus["pre_drv_b"]), "met2"),
-                          (centre_y(drvb.strap["pre_drv_b"]), "met1")])
+                          (drvp_y, "met2")])
+    box(cell, layers.MET2, drvp_gate - WIRE / 2, drvp_y - WIRE / 2, drive_a + WIRE / 2, drvp_y + WIRE / 2)
+    via(cell, drvp_gate, drvp_y, "met1", "met2")
     riser(cell, middle(1) + TRACK, [(centre_y(drive_n.strap["pre_drv"]), "met1"),
                                     (centre_y(drive_p.strap["pre_drv"]), "met1")])
 
@@ -172,11 +149,12 @@ def draw(library):
 
     # ------------------------------------------------------------ ports
     bottom, top = cell.bounding_box()[0][1], cell.bounding_box()[1][1]
-    left, right = cell.bounding_box()[0][0], cell.bounding_box()[1][0]
+    right = cell.bounding_box()[1][0]
 
     # Analog ports leave downwards, where their wires are shortest.
     risers = (
-        ("vdrv", middle(0) + TRACK, (drvn, drvb)),
+        ("vdrv", middle(0) - TRACK, (drvn, drvp)),
+        ("drvin", middle(0) + TRACK, (drvn, drvp)),
         ("vmid", middle(3) - TRACK, (outn, outp)),
         ("out", middle(3) + TRACK, (outn, outp)),
         ("inp", middle(4) + TRACK, (inp,)),
@@ -203,7 +181,4 @@ def draw(library):
     tab_x = middle(2)
     box(cell, layers.MET1, tab_x - STRAP / 2, side[1], tab_x + STRAP / 2, top)
     devices.pin(cell, "VDDA", "met1", tab_x - STRAP / 2, top - PIN, tab_x + STRAP / 2, top)
-
-    box(cell, layers.MET1, left, tie_y - STRAP / 2, tap_middle, tie_y + STRAP / 2)
-    devices.pin(cell, "drvin", "met1", left, tie_y - STRAP / 2, left + PIN, tie_y + STRAP / 2)
     return cell

@@ -36,10 +36,11 @@ xr5   tap5  tap4  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
 xr6   vmid  tap5  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
 xr7   tap7  vmid  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
 xr8   tap8  tap7  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
-xr9   vdrv  tap8  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
-xr10  tap10 vdrv  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
+xr9   tap9  tap8  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
+xr10  tap10 tap9  VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
 xr11  tap11 tap10 VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
 xr12  VDDA  tap11 VSSA    sky130_fd_pr__res_high_po w=0.69 l=105 ; equal segment
+xrdrv vdrv  vmid  VSSA    sky130_fd_pr__res_high_po w=0.69 l=21  ; 10 kohm: vdrv at VMID, the drvin switch's charge kept off vmid
 
 * ---------------------------------------------------------------- decoupling
 * Top plates face the reference nodes, so the bottom-plate parasitic of the
@@ -67,6 +68,7 @@ cw_tap4   tap4   VSSA 5f
 cw_tap5   tap5   VSSA 5f
 cw_tap7   tap7   VSSA 5f
 cw_tap8   tap8   VSSA 5f
+cw_tap9   tap9   VSSA 5f
 cw_tap10  tap10  VSSA 5f
 cw_tap11  tap11  VSSA 5f
 

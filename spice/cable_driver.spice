@@ -96,7 +96,7 @@ xmpr  vpd  vp   VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 nf=1  $ sets mp t
 + ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.0806 nrs=0.0806 sa=0 sb=0 sd=0 mult=1 m=1
 xmpi  vp   bp   VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1     $ half unit, 5 uA through xrls
 + ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
-xrls  vp   vpd  VSSA      sky130_fd_pr__res_high_po w=0.35 l=80      $ 81 k x 5 uA, drain 0.4 V under gate
+xrls  vp   vpd  VSSA      sky130_fd_pr__res_high_po w=0.35 l=22      $ 23 k x 5 uA, drain 0.12 V under gate, near OUT
 xpuv  vp   en   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1  $ holds vp and p at VDDA asleep
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 
@@ -111,9 +111,11 @@ xmxq  xq   xq   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 $ m2 densit
 * ---- follower loop ---------------------------------------------------------
 xmb1  a    bf   VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2    $ 60 units, 0.52 mA, vdsat 0.15 V, shared drains
 + ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 mult=1 m=30
-xm1   a    drvin OUTS OUTS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 $ 0.4 mA, gm/ID 16, area and current for noise
-+ ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0.001812 nrs=0.001812 sa=0 sb=0 sd=0 mult=1 m=1
-xdw   OUTS VDDA           sky130_fd_pr__diode_pw2nd_05v5 area=336 perim=76  $ isolated p-well of xm1 to deep n-well, 14 x 24 um
+* xm1 is native, so that drvin can rest at VMID: an input NMOS of either kit
+* threshold would need 0.5 to 0.7 V of Vgs and leave no room under OUT. Its
+* body is the substrate, which costs 1.3 dB to body effect.
+xm1   a    drvin OUTS VSSA sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 nf=4 $ 0.4 mA, Vgs near 0 V, 10 um fingers (the model's bin)
++ ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 xmc   x    bc   a    VDDA sky130_fd_pr__pfet_01v8 w=44 l=0.3 nf=4    $ fold, 0.12 mA idle and up to 0.52 mA
 + ad=6.38 as=9.57 pd=45.16 ps=67.74 nrd=0.006591 nrs=0.006591 sa=0 sb=0 sd=0 mult=1 m=1
 xrx   x    VSSA VSSA      sky130_fd_pr__res_high_po w=0.69 l=13      $ 6.7 k, x linear down to 0 V
@@ -147,6 +149,14 @@ xtxp  xr   dl   y    VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 xsy   y    en   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1  $ y at VDDA asleep, same as p
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 
+* ---- line termination ----
+* Above about 1 GHz the follower's output impedance turns inductive and then
+* negative, so a cable line's returns would grow. 74 ohm to VSSA through 10 pF
+* holds its real part positive at every frequency; at 7.5 MHz it draws 3% of
+* the 300 pF current.
+xrs   OUT  sn   VSSA      sky130_fd_pr__res_high_po w=5.73 l=1.3 m=2 $ 74 ohm, near the cable's 50 to 75 ohm
+xcs   sn   VSSA           sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 $ 10 pF, resistive above 220 MHz
+
 * ---- wire loads ------------------------------------------------------------
 cw_a    a    VSSA 30f
 cw_x    x    VSSA 15f
@@ -175,6 +185,7 @@ cw_ee   ee   VSSA 5f
 cw_rstb rstb VSSA 5f
 cw_rst  rst  VSSA 5f
 cw_nr   nr   VSSA 2f
+cw_sn   sn   VSSA 10f
 cbp_cc  p    VSSA 24f
 
 .ends cable_driver

@@ -18,20 +18,13 @@ xs_outp out pre_lna_b vmid VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ---------------------------------------------------------------- driver input
-* A strong echo lifts drvin up to 0.35 V above VDDA, where the drain junction
-* of a PMOS in a VDDA well conducts and drvin loses charge. The PMOS path is
-* therefore two devices in series: the one on drvin sits in a well of its own,
-* tied to drvin, and the node between them floats awake, so no junction on
-* drvin is forward biased at any swing.
+* drvin rests at VMID, so the pair of the LNA output serves it too; the LNA
+* output swings rail to rail under a strong echo, and drvin with it, so both
+* switches see at most VDDA from gate to channel.
 xs_drvn drvin pre_drv vdrv VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-* L 0.5: at L 0.15 its channel leaked 41 fC from drvin while drvin stood
-* 0.38 V above the gate during a strong echo (ff_hot)
-xs_drva drvin pre_drv_b drv_mid drvin sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-* twice the width of a lone switch, so the pair keeps its resistance
-xs_drvb drv_mid pre_drv_b vdrv VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xs_drvp drvin pre_drv_b vdrv VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ---------------------------------------------------------------- drivers
 xi_lnan pre_lna_b pre_lna VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1

@@ -55,6 +55,93 @@ def phase_margin(freq, loop):
     return margin, 10 ** (x0 + share * (x1 - x0))
 
 
+def _check_sweep(freq, loop):
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.ndim != 1 or freq.size != loop.size or freq.size < 3:
+        raise MeasureError("frequency and loop gain differ in length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))):
+        raise MeasureError("the sweep holds nan or inf")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must rise")
+    if np.any(loop == 0):
+        raise MeasureError("the loop gain is zero at some frequency")
+    return freq, loop
+
+
+def unity_crossings(freq, loop):
+    """(frequency, phase in degrees within -180..180) wherever |loop| passes 1."""
+    freq, loop = _check_sweep(freq, loop)
+    log_magnitude = np.log10(np.abs(loop))
+    sides = np.sign(log_magnitude)
+    found = []
+    for i in np.nonzero(sides[:-1] * sides[1:] < 0)[0]:
+        share = log_magnitude[i] / (log_magnitude[i] - log_magnitude[i + 1])
+        x0, x1 = math.log10(freq[i]), math.log10(freq[i + 1])
+        turn = np.angle(loop[i + 1] / loop[i])
+        phase = np.angle(loop[i]) + share * turn
+        phase = (math.degrees(phase) + 180) % 360 - 180
+        found.append((10 ** (x0 + share * (x1 - x0)), phase))
+    return found
+
+
+def _outer_negative_axis(freq, loop):
+    """Frequencies where the loop crosses the negative real axis outside the unit circle."""
+    found = []
+    for i in np.nonzero(np.sign(loop.imag[:-1]) * np.sign(loop.imag[1:]) < 0)[0]:
+        share = loop.imag[i] / (loop.imag[i] - loop.imag[i + 1])
+        real = loop.real[i] + share * (loop.real[i + 1] - loop.real[i])
+        if real <= -1:
+            found.append(freq[i] + share * (freq[i + 1] - freq[i]))
+    return found
+
+
+def crossing_margins(freq, loop):
+    """Phase margin at every unity crossing, as (frequency, margin in degrees).
+
+    The margin is the angle between the loop gain and -1 at the crossing. Where
+    the loop passes the negative real axis outside the unit circle, the closed
+    loop is unstable or only conditionally stable, and the crossings on either
+    side of that frequency are given negative margins.
+    """
+    freq, loop = _check_sweep(freq, loop)
+    if abs(np.angle(loop[0], deg=True)) > 90:
+        raise MeasureError("the loop is positive feedback at the lowest frequency")
+    if abs(loop[-1]) >= 1:
+        raise MeasureError("the loop gain is still above 1 at the top of the sweep")
+    crossings = unity_crossings(freq, loop)
+    if not crossings:
+        raise MeasureError("the loop gain never passes through 0 dB")
+    margins = [[f, 180 - abs(phase)] for f, phase in crossings]
+    for f_axis in _outer_negative_axis(freq, loop):
+        below = [m for m in margins if m[0] < f_axis]
+        above = [m for m in margins if m[0] > f_axis]
+        for bound in (below[-1:] + above[:1]):
+            bound[1] = -abs(bound[1])
+    return [tuple(m) for m in margins]
+
+
+def worst_margin(freq, loop):
+    """(margin, frequency, count) of the crossing with the least margin."""
+    margins = crossing_margins(freq, loop)
+    f, margin = min(margins, key=lambda item: item[1])
+    return margin, f, len(margins)
+
+
+def least_real_part(freq, impedance):
+    """(real part, frequency) where an impedance sweep has its least real part."""
+    freq = np.asarray(freq, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if freq.ndim != 1 or freq.size != impedance.size or freq.size < 3:
+        raise MeasureError("frequency and impedance differ in length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(impedance))):
+        raise MeasureError("the sweep holds nan or inf")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must rise")
+    i = int(np.argmin(impedance.real))
+    return impedance.real[i], freq[i]
+
+
 def loop_from_files(vrun_path, irun_path):
     vrun = load_table(vrun_path, COLUMNS)
     irun = load_table(irun_path, COLUMNS)
@@ -63,6 +150,15 @@ def loop_from_files(vrun_path, irun_path):
     loop = tian_loop_gain(vrun["vr"] + 1j * vrun["vi"], vrun["ir"] + 1j * vrun["ii"],
                           irun["vr"] + 1j * irun["vi"], irun["ir"] + 1j * irun["ii"])
     return vrun["frequency"], loop
+
+
+def line_loop(folder, line):
+    """The follower's loop into one line, the decade and the linear sweeps joined."""
+    low = loop_from_files(folder / f"stab_line{line}_low_v.dat", folder / f"stab_line{line}_low_i.dat")
+    high = loop_from_files(folder / f"stab_line{line}_high_v.dat", folder / f"stab_line{line}_high_i.dat")
+    if low[0][-1] >= high[0][0]:
+        raise MeasureError("the two sweeps of a line overlap")
+    return np.concatenate([low[0], high[0]]), np.concatenate([low[1], high[1]])
 
 
 def main(folder):
@@ -75,6 +171,18 @@ def main(folder):
             print(f"{loop_name}_pm{suffix}_deg = {margin:.2f}")
             if not suffix:
                 print(f"{loop_name}_crossing_mhz = {crossing / 1e6:.2f}")
+
+    # follower into the lossy lines
+    for line in ("50", "75"):
+        margin, crossing, count = worst_margin(*line_loop(folder, line))
+        print(f"line{line}_pm_deg = {margin:.2f}")
+        print(f"line{line}_worst_mhz = {crossing / 1e6:.1f}")
+        print(f"line{line}_crossings = {count}")
+
+    zout = load_table(folder / "stab_zout.dat", ("frequency", "zr", "zi"))
+    real, at = least_real_part(zout["frequency"], zout["zr"] + 1j * zout["zi"])
+    print(f"driver_zout_min_re_ohm = {real:.2f}")
+    print(f"driver_zout_min_re_mhz = {at / 1e6:.2f}")
 
 
 if __name__ == "__main__":

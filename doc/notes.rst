@@ -329,3 +329,121 @@ buffer (0.24 ns) and the uncertainty (0.25 ns) add up to 2.2 ns. The budget is
 now 4 ns, a fifth of the cycle. The same first run also left RX_EN's first
 synchroniser stage unconstrained. It now has a zero input delay as its
 reference and a 2 ns maximum delay in place of setup.
+
+5 Model compression, noise band and poles
+==================================
+
+5.1 Compression from one knee
+-----------------------------
+The model compressed the bus signal with a tanh whose fundamental is 1 dB down
+at the measured 1 dB point. At tt (model bench, core extracted) it gave 14.29
+dB at 383 mVpp on the bus, where the transistors' tone steps gave 10.65 dB,
+and OUT swung down to -0.20 V. The transistors keep their gain within 0.1 dB
+up to 143 mVpp and then lose about 2 dB for every 60 mVpp: OUT's rising edge
+is slew limited into 300 pF and its floor sits at 19 mV, which a tanh does not
+resemble. The model now scales the signal by the tone steps' own gain and
+phase at its envelope, and clips OUT at the lowest and highest level that it
+reached during the steps. At tt it gives 10.57 dB at 383 mVpp and follows
+every step within 0.08 dB, and within 0.134 dB at the worst corner (ss_cold).
+That remainder is the difference between the .ac gain and the transient gain
+of the smallest step.
+
+5.2 Echo SNR over 250 MHz of noise
+----------------------------------
+The frame replay counted the noise of its whole record, 20 kHz to 250 MHz,
+in every echo's SNR (414 uV rms at OUT at tt), while the echo lies within the
+element's band of 3.4 to 11.6 MHz (147 uV rms). Signal and error now pass a
+band-pass of that band before the SNR, and the replay prints the band and the
+rms noise under its table.
+
+5.3 A brick-wall band spread the lens echo's error
+--------------------------------------------------
+The first band limit zeroed the spectrum outside 3.4 to 11.6 MHz. Its ringing
+carried the error of the compressed lens echo at 0.6 us into the skin's
+window at 3 us, and the skin's SNR fell to 28.0 dB (model fitted at tt, frame
+1), against 46.4 dB with no band at all. The band is now a Butterworth
+band-pass of order 4, applied with zero phase, whose response dies out within
+a few hundred ns. The skin's SNR is 53.8 dB.
+
+5.4 A pole pair with false peaking
+----------------------------------
+Two poles fitted from 100 kHz to the -3 dB frequency formed a pair of Q 1.15
+at tt and 1.68 at ff_cold, a peak of 2.1 and 4.9 dB, where the .ac run peaks
+by 0.37 and 0.52 dB. Above its -3 dB frequency the channel falls faster than
+two poles can (phase -177 deg at 100 MHz at tt), and the fit raised the
+pair's Q to follow it. Up to twice the -3 dB frequency the model was 2.9 dB
+(tt) and 4.3 dB (ff_cold) off the transistors. The fit now takes the fewest
+poles, up to four, that follow the response within 0.1 dB from 100 kHz to
+twice the -3 dB frequency, by Levy's form with Sanathanan-Koerner reweighting,
+on a sweep of 40 points a decade. It takes four at every corner. The first
+pair lies at 51.5 to 86.9 MHz with Q 0.76 to 0.88, and the largest gap is
+0.077 to 0.138 dB (model bench, core extracted).
+
+5.5 The envelope of a tone switched on at once
+----------------------------------------------
+The model's gain at a table row first read 0.35% low in its test. The
+envelope comes from a Hilbert transform, and for a tone that starts or stops
+abruptly it is off by about 1/(pi w t) at a time t from the edge. The tones
+that measure the model's gain now rise and fall over 12 cycles of a raised
+cosine. The echoes of a frame are Gaussian pulses and need no such ramp.
+=======
+
+6 Input side and references
+===========================
+
+6.1 A bus limiter that moved every reference
+--------------------------------------------
+With the bus at vbus, nothing clips a 1.4 Vpp echo any more, and Cin carries
+inp below VSSA (see 6.2). The first design therefore added an lvt NMOS from
+VDDA to the bus with its gate on vmid, which sourced current into the bus once
+it fell about 0.4 V under vbus. It rectified the echo: the current returned
+through Rbus into the reference string, vbus rose by up to 137 mV during the
+echo and took about a microsecond to come back, and the quiet wake-up settled
+in 1825 ns (wake bench, tt, core extracted). The limiter was removed.
+
+6.2 inp below VSSA during a strong echo (open)
+----------------------------------------------
+At 0 V the bus was clipped at -0.6 V by the junctions of the gate and the
+clamps, which held inp at -0.27 V (echo bench, ff_cold). At vbus no junction
+conducts: the bus swings from 0.20 to 1.62 V at ff_cold and from 0.02 to
+1.48 V at ss_cold, so the strong burst is about 1.4 Vpp on the bus. inp, which
+rests at vcmi, follows the plate through Cin down to -0.36 V at ff_cold and
+-0.43 V at ss_cold, and forward-biases the drain junction of the inp precharge
+switch by that much. The switch belongs to precharge; the drvin switch's
+scheme, a device in a well of its own tied to the node, would remove the
+junction. Nothing on the bus side can lower the swing without a clamp that
+rectifies (6.1).
+
+6.3 The bus level moved after step 1
+------------------------------------
+When the LNA's tail turns on at step 1 it couples about 0.4 pC into inp and fb
+through the input pair, and vcmi, which still holds them, takes it up. On a
+string shared with vbus part of that charge reached vbus, the bus followed it
+through Rbus and the plate joined the bus at step 4, so OUT carried a tail of
+13 mV with a time constant near 0.5 us. With 10 pF on vbus the quiet wake-up
+settled in 506 ns and READY came 11.8 mV off (wake bench, tt, core extracted).
+
+A divider of its own for vcmi removed the coupling (400 and 492 ns, quiet and
+tone), but within 50 uA of standby it left both strings too soft for the
+charge that the precharge returns when it first closes after reset. The
+bench's operating point has pre_lna low, because the co-simulation holds its
+outputs at 0 there, so inp and fb start at 18 mV and lna_out at 53 mV, and the
+first closing returns about 3 pC to vcmi and, through Cin, 1.4 pC to the plate
+hold. The plate was then still 8 to 17 mV off at the first wake-up. A divider
+of its own for vbus at 7 uA failed the same way (27 mV off after the first
+closing, quiet settling 2538 ns). vbus therefore stays on the shared string
+with 40 pF, which settles in 350 to 363 ns quiet at every corner.
+
+6.4 A sampled plate hold
+------------------------
+Sampling the plate level when en rises, on 10 pF in rx_switch, kept the tail's
+charge away from vbus, but the bus level itself still moved (6.3), and the
+plate then met a bus that had drifted since the sample: quiet settling 694 ns
+against 525 ns without the sample (tt, 10 pF on vbus). The plate is held
+through its own branch without a sample.
+
+6.5 Gate noise at vbus
+----------------------
+An lvt gate of W = 10 um at vbus gave 2.9 nV/rtHz at the bus at ss_hot, where
+its Vgs is only 0.88 V, and the channel noise 7.15 nV/rtHz. At W = 20 um it
+gives 2.1 nV/rtHz and the channel 6.83 nV/rtHz (noise bench, core extracted).

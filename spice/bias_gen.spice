@@ -49,7 +49,7 @@ xr12  VDDA  tap11 VSSA    sky130_fd_pr__res_high_po w=1.41 l=21   ; equal segmen
 
 * ---------------------------------------------------------------- driver level
 * The tap on this line sets VDRV. 2 kohm keeps it a separate node from the string.
-xrdrv tap9  vdrv  VSSA    sky130_fd_pr__res_high_po w=0.69 l=3.2 ; 2 kohm
+xrdrv vmid  vdrv  VSSA    sky130_fd_pr__res_high_po w=0.69 l=3.2 ; 2 kohm
 
 * ---------------------------------------------------------------- plate hold
 * vbus carries the bus current through Rbus, so the plate is held from a branch

@@ -32,10 +32,11 @@ option numdgt=8
 save OUT ROWBUS READY env
 * terminals of every device on a signal node, for the stress figures
 save VDDA xdut.connect xdut.pre_drv xdut.pre_lna xdut.xana.plate xdut.xana.inp
-+ xdut.xana.fb xdut.xana.lna_out xdut.xana.drvin xdut.xana.vcmi xdut.xana.vmid
-+ xdut.xana.vdrv xdut.xana.vplate xdut.xana.xsw.connect_b xdut.xana.xlna.tail xdut.xana.xlna.fold_l
-+ xdut.xana.xlna.fold_r xdut.xana.xlna.src_r xdut.xana.xlna.vcn_r xdut.xana.xlna.vcp_r
-+ xdut.xana.xpre.drv_mid xdut.xana.xpre.pre_drv_b xdut.xana.xpre.pre_lna_b xdut.xana.xdrv.a
++ xdut.xana.fb xdut.xana.lna_out xdut.xana.drvin xdut.xana.vbus xdut.xana.vcmi
++ xdut.xana.vmid xdut.xana.vdrv xdut.xana.vplate xdut.xana.xsw.connect_b
++ xdut.xana.xlna.tail xdut.xana.xlna.fold_l xdut.xana.xlna.fold_r xdut.xana.xlna.src_r
++ xdut.xana.xlna.vcn_r xdut.xana.xlna.vcp_r xdut.xana.xpre.pre_drv_b
++ xdut.xana.xpre.pre_lna_b xdut.xana.xdrv.a
 tran 0.2n 10.17u 0 1n
 wrdata echo.dat v(OUT) v(ROWBUS) v(READY) v(env)
 wrdata stress.dat all

@@ -10,7 +10,8 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-BENCHES = ("ac", "noise", "stab", "startup", "wake", "p1db", "power", "echo", "model", "seq", "flow")
+BENCHES = ("ac", "noise", "stab", "startup", "wake", "p1db", "power", "echo", "kick", "model", "seq",
+           "flow")
 
 
 def read_figures(folder):

@@ -9,8 +9,9 @@ vddd VDDD 0 {vddd}
 
 * ---------------------------------------------------------------- clock, reset, enable
 * 50 ohm sources with 1 ns edges. Power-up counts as a reset, so RX_EN rises
-* after the hold, at 1.31 us; the clock stops 0.7 us after that.
-vclk  clk_src 0 pulse(0 {vddd} 5n 1n 1n 9n 20n 100)
+* after the hold, at 1.31 us; the clock stops 1.3 us after that, 0.7 us
+* after READY.
+vclk  clk_src 0 pulse(0 {vddd} 5n 1n 1n 9n 20n 130)
 rclk  clk_src CLK 50
 vrst  rst_src 0 pwl(0 0 100n 0 101n {vddd})
 rrst  rst_src RST_N 50

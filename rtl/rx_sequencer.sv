@@ -12,7 +12,7 @@ module rx_sequencer #(
     parameter int N_PRE_LNA = 15,
     parameter int N_PRE_DRV = 18,
     parameter int N_CONNECT = 20,
-    parameter int N_READY   = 21,
+    parameter int N_READY   = 30,   // after the worst settling of OUT, 533 ns
 
     // Least sleep before a new wake-up, in cycles
     parameter int N_SLEEP   = 50

@@ -29,7 +29,7 @@ module rx_sequencer_model #(
     localparam realtime T_PRE_LNA = 300.0;
     localparam realtime T_PRE_DRV = 360.0;
     localparam realtime T_CONNECT = 400.0;
-    localparam realtime T_READY   = 420.0;
+    localparam realtime T_READY   = 600.0;
 
     // RX_EN is taken to rise just after the last edge before it, so the first
     // edge that can act on it comes one stage after the synchroniser.

@@ -15,12 +15,12 @@ module rx_sequencer_tb;
     localparam int      N_SLEEP      = 50;
     localparam int      SYNC_STAGES  = 2;
     localparam int      RESET_STAGES = 2;
-    localparam int      WAKE_EDGES   = 21;      // RX_EN to READY
+    localparam int      WAKE_EDGES   = 30;      // RX_EN to READY
     localparam int      SEEN_EDGES   = SYNC_STAGES + 1;
 
     // Step times after RX_EN, in output order. Variables, because Icarus
     // takes no unpacked array parameters.
-    realtime step_time [5] = '{60.0, 300.0, 360.0, 400.0, 420.0};
+    realtime step_time [5] = '{60.0, 300.0, 360.0, 400.0, 600.0};
     string   names     [5] = '{"en", "pre_lna", "pre_drv", "connect", "ready"};
 
     // Random runs

@@ -447,3 +447,94 @@ through its own branch without a sample.
 An lvt gate of W = 10 um at vbus gave 2.9 nV/rtHz at the bus at ss_hot, where
 its Vgs is only 0.88 V, and the channel noise 7.15 nV/rtHz. At W = 20 um it
 gives 2.1 nV/rtHz and the channel 6.83 nV/rtHz (noise bench, core extracted).
+
+
+7 Cable driver and the cable as a line
+======================================
+
+7.1 drvin half a volt above VDDA
+--------------------------------
+The echo bench's 1 Vpp burst drove drvin from 0.63 to 2.435 V at ff_cold, and
+the drvin NMOS switch carried 2.435 V between its gate and drvin (stress_v,
+core extracted). drvin was held at 0.75 VDDA, and through Ccd it follows the LNA
+output one for one, which clips at 0.03 V and at VDDA under a strong echo. No
+held level but VMID keeps drvin within the rails for every LNA output, so vdrv
+is now taken from the vmid tap, and the drvin switch is the same lvt NMOS and
+PMOS pair as the LNA output's. drvin now spans 0.06 to 1.96 V at ff_cold.
+
+At 0.4 mA an input NMOS of either kit threshold needs 0.52 to 0.72 V of Vgs,
+which would leave OUT at 0.19 V at ss_cold. The follower's input is therefore
+the kit's native NMOS, whose Vgs is -0.15 to +0.02 V there. It sits in the
+substrate, and body effect costs 1.28 to 1.39 dB: the gain is 17.12 to 17.24 dB
+over the corners against 18.18 to 18.34 dB before (ac bench, core extracted).
+At 40 um it loads drvin less than at 160 um (0.16 dB more gain at tt) and
+still leaves the noise at 6.96 nV/rtHz at ss_hot.
+
+7.2 The follower's output turned negative above 1 GHz
+-----------------------------------------------------
+Into the cable as a lossless 75 ohm line, a 2 pC kick came back every 45 ns
+larger than it had left, and OUT still rang at the end of a 740 ns run (kick
+bench, tt). The follower's closed-loop output impedance is low up to 300 MHz,
+turns inductive above it and has a negative real part between 1.6 and 3 GHz:
+its least real part was -118 to -182 ohm with the first follower over the
+corners and -631 ohm with the native input at tt (stab bench). A line returns every wave to such a source
+with more than unit reflection. 74 ohm in series with 10 pF from OUT to VSSA
+keeps the real part at 2.5 ohm or more at every frequency and corner, and the
+kick then decays (stab and kick benches).
+
+Into the lossy lines the first follower had 28.7 to 43.6 deg (50 ohm) and
+15.3 to 29.8 deg (75 ohm) at its worst crossing near 1 to 2 GHz. With the
+termination the worst crossings give 54.9 to 68.1 deg and 48.9 to 61.4 deg,
+least at ff_cold, and the 300 pF margin is 72.7 to 76.3 deg (stab bench, core
+extracted).
+
+7.3 A lossy line without skin effect
+------------------------------------
+With only its DC resistance in the line (6 ohm/m, one-way loss 0.18 Np), the
+first follower showed 129 and 177 unity crossings up to 2.2 GHz and margins of
+-119 and -110 deg (stab bench, tt). With so little loss the input impedance of
+an open line circles between 0.18 and 5.6 times Z0 at every resonance, and a
+loop with 90 deg of lag then has a crossing at most asin(tanh(2 x 0.18)), 20
+deg, from -1, whatever the follower. A 64 um conductor carries 2.6 times its
+DC resistance at 100 MHz and 7.7 times at 1 GHz, so each section of the lossy
+lines now has three R and L cells that give that rise within 15% from 1 MHz to
+6 GHz.
+
+7.4 Transients into the lossless line that stalled
+--------------------------------------------------
+The kick first ran into a ladder of 1000 L and C sections and had not
+finished after 12 minutes. With the kit's lossless line element and the 1 GH DC feeds of the
+small-signal benches, ngspice stopped with "timestep too small" on the feed of
+fb where the kick returned, 45 ns after it. The kick bench holds the released
+nodes with 1 nS conductances, and the line element has rel and abs at 10, which
+thin out its breakpoints; a 740 ns run then completes at every corner.
+
+7.5 The ring-down into the lossless line is not met
+---------------------------------------------------
+The kick's ringing falls to 10% of its first peak 137 to 497 ns after it
+(182 ns at tt, 497 ns at ff_cold), against 50 ns. The follower itself settles
+within a few nanoseconds, but the open line returns each wave every 45 ns, and
+a source of 5 to 9 ohm, what the 300 pF rows need up to 300 MHz, reflects 80 to
+90% of it. The returns then shrink by that factor per round trip. A source
+matched to the line above the echo band would absorb them, but a source that
+rises from a few ohms to 75 ohm passes a band where the part of each return
+that OUT shows, G(1 + G) for a source reflection G, reaches 0.25. Terminations
+of 75 ohm with 10, 20 and 40 pF (182 ns at tt), a step at drvin with 1 ns and
+5 ns edges (142 to 316 ns at tt) and the first follower did no better. The row
+stands in signoff/pending.
+
+7.6 drvin's switch without lvt
+------------------------------
+A regular NMOS in place of the lvt one on drvin, tried against leakage at the
+bottom of the strong echo, left drvin 19.4 mV short of VMID at the first
+wake-up after reset at ss_cold (wake bench, held_error_mv), because 0.81 V of
+Vgs barely turns it on. The shift after the strong echo did not change (18.31
+against 18.33 mV at ss_hot): it comes from inp, which falls to -0.43 V and
+forward biases the inp switch's junction. drvin's switch is lvt again.
+
+7.7 The planted out-switch fault failed DRC
+-------------------------------------------
+The faulted precharge keeps the vmid and out ports on met3 stubs of 0.4 by
+0.4 um, under met3's minimum area of 0.24 um2, so the faulted layout failed
+DRC as well as its row. The stubs are now 0.7 um long, and the faulted cell
+passes DRC and LVS.

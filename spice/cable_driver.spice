@@ -111,9 +111,10 @@ xmxq  xq   xq   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 nf=1 $ m2 densit
 * ---- follower loop ---------------------------------------------------------
 xmb1  a    bf   VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2    $ 60 units, 0.52 mA, vdsat 0.15 V, shared drains
 + ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 mult=1 m=30
-* xm1 is native, so that drvin can rest at VMID: an input NMOS of either kit
-* threshold would need 0.5 to 0.7 V of Vgs and leave no room under OUT. Its
-* body is the substrate, which costs 1.3 dB to body effect.
+* xm1 is native, so that drvin can rest at VMID. An input NMOS of either kit
+* threshold needs 0.52 to 0.72 V of Vgs at 0.4 mA and would leave OUT at 0.19 V
+* at ss_cold. The native device sits in the substrate, and body effect costs
+* 1.28 to 1.39 dB over the corners (ac bench, drvin to OUT).
 xm1   a    drvin OUTS VSSA sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 nf=4 $ 0.4 mA, Vgs near 0 V, 10 um fingers (the model's bin)
 + ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 xmc   x    bc   a    VDDA sky130_fd_pr__pfet_01v8 w=44 l=0.3 nf=4    $ fold, 0.12 mA idle and up to 0.52 mA
@@ -149,11 +150,11 @@ xtxp  xr   dl   y    VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 xsy   y    en   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1  $ y at VDDA asleep, same as p
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 
-* ---- line termination ----
-* Above about 1 GHz the follower's output impedance turns inductive and then
-* negative, so a cable line's returns would grow. 74 ohm to VSSA through 10 pF
-* holds its real part positive at every frequency; at 7.5 MHz it draws 3% of
-* the 300 pF current.
+* ---- line termination ------------------------------------------------------
+* Above 1 GHz the follower's output impedance turns negative, so the returns
+* of a cable line would grow. 74 ohm through 10 pF to VSSA keeps its real part
+* at 2.5 ohm or more at every frequency and corner (stab bench), and draws 3%
+* of the 300 pF current at 7.5 MHz.
 xrs   OUT  sn   VSSA      sky130_fd_pr__res_high_po w=5.73 l=1.3 m=2 $ 74 ohm, near the cable's 50 to 75 ohm
 xcs   sn   VSSA           sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5 $ 10 pF, resistive above 220 MHz
 

@@ -7,7 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise stab startup wake p1db power echo
 CORNER  ?= tt
 
-.PHONY: all rtl sizing layout test unit seq mutants flow model frame records signoff pending docs crossings $(BENCHES)
+.PHONY: all rtl sizing layout test unit seq mutants flow model frame records signoff pending docs crossings \
+        power-corners $(BENCHES)
 
 all: rtl sizing layout
 
@@ -87,6 +88,10 @@ CROSSINGS := ss_1v98_cold,ss_1v98_hot,ff_1v62_hot,ff_1v62_cold,ss_hot_rc_low,ss_
 crossings: rtl layout
 	signoff sim signoff/crossed/rx_row.toml ac stab startup wake p1db noise \
 	    --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+
+# active power and standby at every corner, where the rows hold them at tt only
+power-corners: rtl layout
+	signoff sim $(CONFIG) power --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5 --out build/power
 
 # ---------------------------------------------------------------- one bench at one corner
 $(BENCHES): rtl layout

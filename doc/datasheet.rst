@@ -34,15 +34,17 @@ The channel has five analog cells and a sequencer.
 
            rx_switch             lna_core + lna_caps                cable_driver
          +-----------+ plate Cin +-------------------+ lna_out Ccd +--------------+
-  ROWBUS-+ TG, clamps+----||-----+ inp  folded       +---+---||----+ class-AB SSF +-- OUT
-         | Rbus      |           | fb   cascode      |   |   drvin |              |   300 pF
-         +-----------+       +---+      (PMOS in)    |   |         +--------------+
-                             |   +-------------------+   |
-                             +---||---+------||----------+
+  ROWBUS-+ gate,     +----||-----+ inp  folded       +---+---||----+ class-AB SSF +-- OUT
+         | clamps,   |           | fb   cascode      |   |   drvin | native input,|   300 pF
+         | limiter,  |       +---+      (PMOS in)    |   |         | 74 ohm+10 pF |   or a line
+         | Rbus      |       |   +-------------------+   |         +--------------+
+         +-----------+       +---||---+------||----------+
                                  Cg   fb     Cf
-    bias_gen (always on): beta multiplier, start-up, vbn, vbp, vmid, vcmi, vdrv
+    bias_gen (always on): beta multiplier, start-up, vbn, vbp, vmid, vcmi,
+                          vdrv (at VMID), vbus (23/48 of VDDA), vplate
     precharge: inp, fb to vcmi and lna_out to vmid while pre_lna
                drvin to vdrv while pre_drv
+    rx_switch: bus to vbus while en is low, plate to vplate until connect
     rx_sequencer (50 MHz, kit buffers on VDDD): en, pre_lna, pre_drv, connect, READY
 
 2 Ports
@@ -62,7 +64,7 @@ OUT    output    cable output, 300 pF
 CLK    input     50 MHz sequencer clock
 RST_N  input     asynchronous reset, active low, which forces sleep at once
 RX_EN  input     receive enable, a level, asynchronous to CLK
-READY  output    high 21 cycles (400 to 420 ns) after RX_EN, once the channel is awake
+READY  output    high 30 cycles (580 to 600 ns) after RX_EN, once OUT is within 10 mV of its settled level
 ====== ========= ===============================================================
 
 3 Application conditions
@@ -92,11 +94,16 @@ Transmit               an off-chip T/R switch keeps the bus within the rails
 ---------
 
 While RX_EN is low the channel is asleep. The bias generator runs, the LNA
-and the follower carry no current, the bus and the input plate are clamped to
-VSSA, and the reset switches hold inp and fb at vcmi, the LNA output at vmid
-(VDDA/2) and the follower's input at vdrv. The PMOS path of the drvin switch
-is a series pair whose device on drvin sits in a well tied to drvin, so a
-strong echo, which lifts drvin above VDDA, forward-biases no junction on it.
+and the follower carry no current, and the reset switches hold inp and fb at
+vcmi, the LNA output at vmid (VDDA/2) and the follower's input at vdrv, which
+is also VDDA/2. The bus rests at vbus, 23/48 of VDDA, through Rbus and a
+clamp, and the input plate is clamped to vplate, a branch of the same tap
+with its own 10 kohm and 10 pF, so that the element's current on the bus
+does not flow through the plate's hold. At vbus a
+1 Vpp echo stays within the rails, and two lvt diodes in anti-parallel
+between the bus and vbus clip a stronger one about 0.6 V either side of vbus
+without rectifying it. drvin rests at VDDA/2, so it stays within the rails
+for any swing of the LNA output.
 
 4.2 Wake-up
 -----------
@@ -109,25 +116,25 @@ and an RX_EN that rises just before one gains up to one cycle.
 ====== ===== ============ ========================================================
 Step   Edge  Time (ns)    Action
 ====== ===== ============ ========================================================
-1      3     60           en: LNA tail, sinks and mirror branch, and the follower on
+1      3     60           en: LNA tail, sinks and mirror branch, and the follower on; bus clamp opens
 2      15    300          pre_lna falls: inp, fb and the LNA output released, output branch on
 3      18    360          pre_drv falls: the follower's input released
-4      20    400          connect: clamps open, transmission gate closed
-5      21    420          READY
+4      20    400          connect: plate clamp opens, gate closed
+5      30    600          READY
 ====== ===== ============ ========================================================
 
 The timing diagram of a wake-up is shown below, not to scale.
 
 ::
 
-  time (ns)    0     60                      300   360 400  420
-               |     |                       |     |   |    |
-  RX_EN      __/---------------------------------------------------
-  en         ________/---------------------------------------------
-  pre_lna    --------------------------------\_____________________
-  pre_drv    --------------------------------------\_______________
-  connect    __________________________________________/-----------
-  READY      _______________________________________________/------
+  time (ns)    0     60                      300   360 400           600
+               |     |                       |     |   |             |
+  RX_EN      __/------------------------------------------------------------
+  en         ________/------------------------------------------------------
+  pre_lna    --------------------------------\______________________________
+  pre_drv    --------------------------------------\________________________
+  connect    __________________________________________/--------------------
+  READY      ________________________________________________________/------
 
 A falling RX_EN returns the channel to sleep on the third clock edge after it
 (40 to 60 ns), and a falling RST_N at once. The precharge is then held for 50

@@ -349,3 +349,144 @@ None changes the architecture.
        buffers in front of the analog switches (design notes 4.5).
      - flow_setup at the slow and fast corners with a 5% derate.
      - closed
+
+6 Review of the landed channel
+==============================
+
+The landed channel was read cell by cell and bench by bench, and its
+waveforms were read at tt, ss_cold and ff_hot. The cases that were shown by a
+run are listed in the following table, with the repair and the run that
+covers it. Figures before a repair come from the echo and wake benches on the
+landed channel (core extracted); figures after it from the whole sign-off run
+named in the datasheet, unless the row names another run. Rows 20 to 22 are
+held only in part and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 25 30 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (figure)
+     - Status
+   * - 20
+     - A 1 Vpp echo overstresses the bus switches and drvin. The bus rests at
+       0 V, so the burst swings it from -0.60 to +0.78 V. The gate NMOS sees
+       2.58 V from gate to channel (2.61 V at ss_cold with VDDD at 1.98 V),
+       the junctions of the gate and the clamps are forward biased, and drvin
+       rises to 2.44 V, 0.5 V above VDDA.
+     - high
+     - The bus rests at vbus (23/48 of VDDA) through Rbus, and two lvt diodes
+       in anti-parallel clip it 0.54 to 0.65 V either side of vbus. The gate
+       is one lvt NMOS. drvin is held at VMID, so it stays within the rails
+       for any LNA output, and the follower's input is the kit's native NMOS
+       (design notes 6.1, 6.2 and 7.1).
+     - stress_terminal and stress_forward with their supply crossings, on the
+       echo bench at every corner (benches/post/stress.py, with tests).
+       stress_v falls to 1.62 to 1.98 V; it misses by 0.2 mV at ff_cold,
+       where lna_out clips 0.2 mV above VDDA. forward_mv falls from 676 mV to
+       361 mV at ss_cold, where inp still falls to -0.36 V through Cin, and
+       the output cascode's source junction on lna_out reaches 455 mV at
+       85 C while its well floats asleep.
+     - pending
+   * - 21
+     - The references settle slower than the least sleep. VMID is a tap of
+       12 x 50 kohm with 10 pF, and at the first wake-up after reset it is
+       72 mV low at tt, so p1db is measured on an LNA 70 mV off centre.
+     - medium
+     - A string of 12 x 5 kohm (30 uA at tt), whose taps settle from the
+       charge of the first closing within a microsecond (design notes 6.3).
+     - wake_held_levels, a row of the project's own: the held nodes against
+       their settled levels when the hold ends, at the first wake-up after
+       reset and after the least sleep, within 5 mV at every corner.
+     - closed
+   * - 22
+     - READY rises at 420 ns, but OUT enters its 10 mV band at 544 to 667 ns.
+     - medium
+     - The settling is faster (319 to 357 ns quiet, 475 to 533 ns with a
+       tone), and READY rises 30 cycles (600 ns) after RX_EN. The 500 ns
+       stretch is still missed with a tone.
+     - ready_settled and ready_settled_mismatch, rows of the project's own:
+       OUT at READY's rise within 10 mV of its level 20 us later, quiet and
+       with a tone, at every corner and over 20 samples. seq and flow follow
+       the new count.
+     - closed
+   * - 23
+     - The cable is a line. Into a lossless 75 ohm line of 300 pF the
+       follower's loop crosses unity again near 2.7 GHz with -8 to -37 deg of
+       margin, and no bench drives a line.
+     - medium
+     - 74 ohm in series with 10 pF from OUT to VSSA keeps the real part of
+       the output impedance positive at every frequency. The stab bench
+       drives lossy 50 and 75 ohm lines with skin effect, and a kick bench
+       the lossless line (design notes 7.2 to 7.5).
+     - line50_stability and line75_stability, rows of the project's own,
+       at every unity crossing, at least 45 deg at every corner.
+       line_ring_down is missed: the open line's returns fall to 10% in 137
+       to 497 ns against 50 ns.
+     - pending
+   * - 24
+     - The frame replay overstates compression and noise: the model's tanh
+       gives 14.29 dB at 383 mVpp where the transistors give 10.65 dB, the
+       SNR counts noise to 250 MHz, and the pole pair has Q up to 1.68.
+     - medium
+     - Compression from the transistors' tone steps with OUT's limits, SNR
+       in the element's band, up to four poles fitted to twice the -3 dB
+       frequency, and known-answer tests of both extractions (design notes
+       5.1 to 5.4).
+     - model_gain_gap, a row of the project's own, at most 0.5 dB at every
+       corner; model tests; the frame table in the datasheet.
+     - closed
+   * - 25
+     - Both quad rows rewritten as eight inp fingers then eight fb fingers
+       pass LVS, because the finger counts are unchanged.
+     - medium
+     - The layout script refuses a matched group (the input quad, the sinks,
+       m7 and m8, the Cf and Cg array) whose devices differ in finger count
+       per row or in centroid (layout/matching.py, with tests).
+     - fault_quad_centroid of lna_core.toml, caught by ``make layout``; the
+       old centroid fault still fails lvs.
+     - closed
+   * - 26
+     - Figures on another circuit than stated: the stab bench left out the
+       route loads, the datasheet labelled bias start-up as extracted, and
+       comments gave old figures.
+     - low
+     - The stab bench carries the six route loads of rx_analog, start-up is
+       labelled schematic, comments carry the figures of their run, and the
+       datasheet lists power at every corner.
+     - The documents against the runs that they name.
+     - closed
+   * - 27
+     - In a clone under a folder with a capital letter the model bench's
+       co-simulation finds no design, because ngspice folds the case of its
+       path.
+     - low
+     - The model bench links the compiled sequencer into its run folder and
+       names it by a relative path, as signoff does for the plain decks.
+     - ``.ci/run`` in a clone under /tmp/CI_Run.
+     - closed
+   * - 28
+     - A bus reference that carries the element's current ripples onto the
+       plate, and a toned wake-up ends up to 85 mV away from a quiet one.
+     - high
+     - The plate is held from vplate, a branch of its own with a series
+       resistor and decoupling, and the bus clamp opens at step 1, so only
+       Rbus ties the bus to vbus while inp is released.
+     - wake_tone_offset, a row of the project's own: OUT 20 us after the
+       toned wake-up minus OUT 20 us after the quiet one, within 10 mV at
+       every corner.
+     - closed
+   * - 29
+     - A stress limit of 1.95 V between any two terminals fails at every
+       fast corner whatever the design, because the gate NMOS has 1.98 V
+       from gate to bulk.
+     - high
+     - stress_v takes |Vgs|, |Vgd| and |Vds| only, at most 1.98 V, what the
+       supply itself puts across a device.
+     - stress_terminal.
+     - closed
+
+The crossed corners of section 4 were not run again on the repaired channel.

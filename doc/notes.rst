@@ -415,12 +415,17 @@ vcmi into inp at the hot corners: OUT stood 18.6 mV (ss_hot) and 15.0 mV
 at ss_hot on the same circuit.
 
 Two lvt diodes in anti-parallel between the bus and vbus now clip the bus
-0.54 to 0.65 V either side of vbus, and their current stays between the bus
-and vbus, so unlike the clamp of 6.1 they do not rectify the echo into the
-references. The recovery is -3.0 mV at ss_hot and -1.4 mV at ff_hot. inp
-still reaches -0.32 V at ss_hot and -0.36 V at ss_cold, where lvt thresholds
-are highest, so the drain junction of the inp precharge switch is forward
-biased by that much. That switch belongs to precharge (open).
+0.5 to 0.65 V either side of vbus. Their current stays between the bus and
+vbus, so unlike the clamp of 6.1 they do not rectify the echo into the
+references, and at rest their Vds is zero. With equal widths the recovery was
+-3.0 mV at ss_hot and -1.4 mV at ff_hot, but the diode on the vbus side has
+its source at vbus and a higher threshold, so it clipped less and the echo
+left vbus off by 0.3 mV more at the next wake-up (READY 10.0 mV off at
+ss_hot). At twice the width READY is 7.1 mV off at ss_hot and the recovery
+-5.2 mV there (echo and wake benches, core extracted). inp still reaches
+-0.32 V at ss_hot and -0.36 V at ss_cold, where lvt thresholds are highest, so
+the drain junction of the inp precharge switch is forward biased by up to
+360 mV (open, precharge).
 
 6.3 The bus level moved after step 1
 ------------------------------------

@@ -54,8 +54,8 @@ xrdrv tap9  vdrv  VSSA    sky130_fd_pr__res_high_po w=0.69 l=3.2 ; 2 kohm
 * ---------------------------------------------------------------- plate hold
 * vbus carries the bus current through Rbus, so the plate is held from a branch
 * of its own: 10 kohm and 10 pF pass 1/2.6 of the vbus ripple at 7.5 MHz, which
-* 40 pF on vbus keeps small. With 21 kohm the plate lagged vbus by 0.3 us after
-* a strong echo, and the tone offset was 8.8 mV at ss_cold against 7.1 mV.
+* 40 pF on vbus keeps small. 21 kohm left the plate behind vbus after a strong
+* echo: tone offset 8.8 mV at ss_cold, against 7.1 mV (wake bench, core extracted).
 xrplate vbus vplate VSSA  sky130_fd_pr__res_high_po w=0.35 l=9.3 ; 10 kohm
 
 * ---------------------------------------------------------------- decoupling

@@ -33,8 +33,8 @@ xrbus ROWBUS vbus VSSA sky130_fd_pr__res_high_po w=0.35 l=21
 * of vbus, which keeps inp from turning its precharge switch on through Cin.
 * Their current stays between the bus and vbus and nearly averages out, where a
 * clamp to VDDA rectified the echo and shifted every reference. At rest Vds is
-* zero. The upper one is twice as wide, because its source sits on vbus and
-* body effect raises its threshold.
+* zero. xs_up, which conducts above vbus, is twice as wide, because its source
+* sits on vbus and body effect raises its threshold.
 xs_down vbus vbus ROWBUS VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 xs_up ROWBUS ROWBUS vbus VSSA sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8

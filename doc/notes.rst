@@ -445,7 +445,8 @@ first closing returns about 3 pC to vcmi and, through Cin, 1.4 pC to the plate
 hold. The plate was then still 8 to 17 mV off at the first wake-up. A divider
 of its own for vbus at 7 uA failed the same way (27 mV off after the first
 closing, quiet settling 2538 ns). vbus therefore stays on the shared string
-with 40 pF, which settles in 350 to 363 ns quiet at every corner.
+with 40 pF. Before the limiter of 6.2 the quiet wake-up then settled in 350 to
+413 ns and the toned one in 483 to 550 ns at every corner.
 
 6.4 A sampled plate hold
 ------------------------
@@ -460,3 +461,15 @@ through its own branch without a sample.
 An lvt gate of W = 10 um at vbus gave 2.9 nV/rtHz at the bus at ss_hot, where
 its Vgs is only 0.88 V, and the channel noise 7.15 nV/rtHz. At W = 20 um it
 gives 2.1 nV/rtHz and the channel 6.83 nV/rtHz (noise bench, core extracted).
+
+6.6 The limiter's trace at ss_cold
+----------------------------------
+The wake bench has its strong echo 1.5 us before the quiet wake-up. The two
+diodes of 6.2 do not clip exactly alike, and at ss_cold, where they clip
+least, the echo left vbus 0.6 mV and the plate hold 0.8 mV off at the end of
+the least sleep, against 0.2 and 0.6 mV without them. The quiet wake-up at
+ss_cold then settled in 775 ns instead of 413 ns, READY came 10.8 mV off at
+its count of 21 cycles, and the tone offset was 7.1 mV instead of 4.4 mV
+(wake bench, core extracted). The other corners settle within 363 ns quiet
+and 483 ns with the tone. READY's count must follow the ss_cold figure.
+

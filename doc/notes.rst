@@ -471,7 +471,9 @@ the least sleep, against 0.2 and 0.6 mV without them. The quiet wake-up at
 ss_cold then settled in 775 ns instead of 413 ns, READY came 10.8 mV off at
 its count of 21 cycles, and the tone offset was 7.1 mV instead of 4.4 mV
 (wake bench, core extracted). The other corners settle within 363 ns quiet
-and 483 ns with the tone. READY's count must follow the ss_cold figure.
+and 483 ns with the tone. With the driver's input moved to vmid and READY at
+30 cycles, the same bench gives 356 and 533 ns at ss_cold, READY 5.7 mV off
+and a tone offset of 1.9 mV, and 338 and 533 ns at ss_hot.
 
 
 7 Cable driver and the cable as a line

@@ -229,17 +229,23 @@ tt in the same run):
 -------------
 
 model/rx_channel.py refers every signal to the row-bus node. Input noise is
-added to the bus voltage, the sum is shaped by two poles of unity gain,
-compressed by a tanh, and multiplied by the gain:
+added to the bus voltage, the sum is scaled by the gain and phase that the
+transistors' own tone steps show at its envelope, shaped by up to four poles,
+and clipped at the limits that OUT reached during those steps:
 
 ::
 
-  u(t)                = vbus(t) + vn(t), filtered by 1 / ((1 - s/p1)(1 - s/p2))
-  OUT(t) - OUT(20 us) = A * Vk * tanh(u(t) / Vk) + w(t)
+  u(t)                = vbus(t) + vn(t)
+  c(t)                = Re{ ua(t) T(|ua(t)|) }, ua the analytic signal of u
+  y(t)                = h * c, H(s) = A / prod(1 - s/pk), two to four poles
+  OUT(t) - OUT(20 us) = clip(Re{ ya(t) E(|ya(t)|) } + w(t), OUTmin - L, OUTmax - L)
 
   vn:   Gaussian, density en(f) = ew * sqrt(1 + fc / f)
-  Vk:   the knee at which the tanh's fundamental is 1 dB down at the
-        measured 1 dB point
+  T:    the measured table, gain in dB and phase interpolated on log amplitude,
+        1 below the first step, the output held above the last
+  E:    expands the envelope by what the clip takes off, so that a tone at a
+        step's amplitude has that step's gain
+  L:    the settled level of OUT
   w(t): sum over the release steps k of
         (shift_k + a_k * exp(-(t - t_k) / tau_k)) for t >= t_k, less its
         value at 20 us
@@ -249,11 +255,14 @@ bench (``command = "python3 model/bench.py"``) fits the rest at each corner
 from block runs of the analog channel without the sequencer: an .ac and a
 .noise run, four transients that each release one step more of a wake-up at
 the sequencer's offsets, and a stepped tone after the last of them. Step k is
-the k-th run less the (k-1)-th, and each tail is fitted on the times
-at which it last leaves a set of bands from half its peak down to 0.5 mV. The
-bench then runs the transistors' own wake-up at that corner, the first half of
-the wake bench with the sequencer, and prints the magnitude of the difference
-between the two settling times as model.wake_error_ns.
+the k-th run less the (k-1)-th, and each tail is fitted on the times at which
+it last leaves a set of bands from half its peak down to 0.5 mV. The fit
+takes the fewest poles, up to four, that follow the .ac run within 0.1 dB
+from 100 kHz to twice the -3 dB frequency, and the bench prints the largest
+gap between the two over that span as model.gain_gap_db. It then runs the
+transistors' own wake-up at that corner, the first half of the wake bench
+with the sequencer, and prints the magnitude of the difference between the
+two settling times as model.wake_error_ns.
 
 7.2 Fitted parameters
 ---------------------
@@ -401,7 +410,10 @@ The input pair is a common-centroid quad with dummies in an n-well tied to tail,
 and the tail device sits in a VDDA well of its own. Cf and the eight Cg units
 form a 3 x 3 common-centroid array with Cf in the centre and a ring of dummy
 units, with Cin, Ccd and Cc beside it. The inp and fb switches are translated
-copies of each other. The areas are listed in the following table.
+copies of each other. Before it draws a cell, the layout script refuses a
+matched group (the input quad, the folding sinks, m7 and m8, and the Cf and
+Cg array) whose devices differ in finger count per row or in centroid, which
+LVS cannot see. The areas are listed in the following table.
 
 =========== ============= ==================
 Cell        Area (um2)    Size (um)
@@ -418,10 +430,22 @@ The drawn cells, left to right (scripts/layout_plot.py, ``make docs``):
 10 Known limitations
 ====================
 
-The wake-up misses the 500 ns stretch aim at every corner, because the
-connect step and the charge of the element's Cm decay through Rbus. The input
-switch, the bias generator, the cable driver and the top level are not drawn,
-so their wires are estimated. ngspice has no periodic noise analysis, so the
-noise figures come from .noise on the awake channel. The model's noise
-excludes the element's own thermal noise, as the noise row does, so the frame
-SNR is that of the channel alone.
+Three rows of the project's own are not met and stand in signoff/pending. A
+1.4 Vpp burst on the bus still takes inp 0.36 V below VSSA at ss_cold through
+Cin, and at 85 C the source junction of the LNA's output cascode on lna_out
+is forward biased by up to 0.46 V while the well of that cascode floats
+asleep, so stress_forward misses its 300 mV. The LNA output clips 0.2 mV
+above VDDA at ff_cold, so stress_terminal misses its 1.98 V by 0.2 mV. A kick
+into a lossless 75 ohm line of 300 pF rings down to 10% in 137 to 497 ns
+against 50 ns, because the follower's low output impedance reflects most of
+each return of the open line; into the lossy lines the loop keeps its margin.
+The wake-up with a tone before RX_EN misses the 500 ns stretch aim at the
+slow corners (533 ns), because the charge of the element's Cm decays through
+Rbus.
+
+The input switch, the bias generator, the cable driver and the top level are
+not drawn, so their wires are estimated. ngspice has no periodic noise
+analysis, so the noise figures come from .noise on the awake channel. The
+model's noise excludes the element's own thermal noise, as the noise row
+does, so the frame SNR is that of the channel alone. The crossed corners of
+the design review were not run again on the repaired channel.

@@ -39,7 +39,7 @@ DEVICES = [
     ("bias_gen", "m2a",   "nfet", 1,    1.25, 18),
     ("bias_gen", "m3",    "pfet", 1,    5,   9.7),
     ("bias_gen", "m4",    "pfet", 1,    5,   9.7),
-    ("cable_driver", "m1",  "nfet", 0.5,  393, 16),
+    # the follower's input is the kit's native NMOS, which has no table here
     ("cable_driver", "mb1", "pfet", 0.5,  516, 11.5),
     ("cable_driver", "mc",  "pfet", 0.3,  124, 11),
     ("cable_driver", "m2",  "nfet", 0.15, 500, 12),

@@ -12,13 +12,16 @@ switches that carry no DC current, so a wake-up only switches branch currents on
 ```
           rx_switch                 lna_core + lna_caps                 cable_driver
         +-----------+  plate  Cin  +--------------------+ lna_out  Ccd  +--------------+
-ROWBUS -+ TG, clamps+---------||---+ inp  folded cascode +---+----||---+ class-AB SSF  +-- OUT
-(bus,   | Rbus      |              | fb   (PMOS input)   |   |   drvin  | (isolated    |   300 pF
-element)+-----------+          +---+                     |   |          |  p-well)     |
-                               |   +--------------------+    |          +--------------+
-                               +---||---+------||------------+
+ROWBUS -+ gate,     +---------||---+ inp  folded cascode +---+----||---+ class-AB SSF  +-- OUT
+(bus,   | clamps,   |              | fb   (PMOS input)   |   |   drvin  | (native input|   300 pF
+element)| limiter,  |          +---+                     |   |          | 74 ohm+10 pF)|   or a line
+        | Rbus      |          |   +--------------------+    |          +--------------+
+        +-----------+          +---||---+------||------------+
                                    Cg   fb     Cf
-   bias_gen (always on): beta multiplier, start-up, vbn, vbp, vmid, vcmi, vdrv
+   bias_gen (always on): beta multiplier, start-up, vbn, vbp, vmid, vcmi, vdrv (at VMID),
+                         vbus (23/48 of VDDA) and vplate, its branch for the plate
+   rx_switch: ROWBUS -> vbus through Rbus, and through a clamp while en is low;
+              plate -> vplate until connect
    precharge: inp, fb -> vcmi and lna_out -> vmid while pre_lna; drvin -> vdrv while pre_drv
    lna_caps also holds Cc, 0.5 pF from lna_out to VSSA, the LNA's compensation
    rx_sequencer (50 MHz, Icarus through d_cosim, kit buffers): en, pre_lna, pre_drv, connect, READY
@@ -113,6 +116,7 @@ holds only the missed 500 ns stretch aim, which gates nothing.
 | `make frame` | fits the model at tt, replays 50 us pulse-echo frames, prints their echo SNR and draws doc/plots/frame.png |
 | `make docs` | rewrites doc/figures.rst, the curves in doc/plots and the layout plot from the last whole sign-off run |
 | `make crossings` | runs the benches once at the crossed corners of signoff/crossed/rx_row.toml, outside CI |
+| `make power-corners` | runs the power bench at the five corners, where the rows hold power at tt only |
 
 `.ci/run` installs what the project uses on a fresh machine and runs `make test`. The
 tools are ngspice 45 with d_cosim and Icarus Verilog, Magic, Netgen and KLayout for

@@ -388,6 +388,17 @@ that measure the model's gain now rise and fall over 12 cycles of a raised
 cosine. The echoes of a frame are Gaussian pulses and need no such ramp.
 =======
 
+5.6 A release tail carried back above its peak
+----------------------------------------------
+After the bus was moved to vbus, the model put the wake-up at 432 ns at tt
+and 721 ns at ss_cold, where the transistors settle in 331 and 356 ns
+(model_wake 100.7 and 364.7 ns, model bench, core extracted). The step of
+pre_drv no longer jumps and decays: it rises to 4.6 mV over about 300 ns, as
+the plate follows vbus, and then decays with 519 ns. The tail fit carried its
+decay back to the step's time and gave 14.2 mV there, three times what the
+step ever reached. The amplitude of a tail is now held to the peak of its
+step, and the error is 0.3 to 29.5 ns at tt, ss_hot and ss_cold.
+
 6 Input side and references
 ===========================
 

@@ -305,8 +305,10 @@ def fit_tail(t, deviation, floor=0.5e-3, thresholds=12):
 
     For each threshold x from half the peak down to floor, the time at which
     |deviation| last exceeds x is found, and ln x = ln|A| - T/tau is fitted.
-    Ringing within the envelope does not move these times much. A tail whose
-    peak stays under 4 floor returns (0, 0).
+    Ringing within the envelope does not move these times much. The amplitude
+    is at most the peak, because a step that rises before it decays would
+    otherwise be carried back to its start far above what it reached. A tail
+    whose peak stays under 4 floor returns (0, 0).
     """
     t = np.asarray(t, dtype=float)
     deviation = np.asarray(deviation, dtype=float)
@@ -330,7 +332,7 @@ def fit_tail(t, deviation, floor=0.5e-3, thresholds=12):
     if slope >= 0:
         raise ModelError("the tail does not decay")
     sign = np.sign(deviation[np.nonzero(magnitude > floor)[0][-1]])
-    return float(sign * math.exp(intercept)), float(-1 / slope)
+    return float(sign * min(math.exp(intercept), peak)), float(-1 / slope)
 
 
 def wake_level(t, start, steps):

@@ -353,6 +353,17 @@ def test_tail_fit_recovers_amplitude_and_time_constant():
     assert tau == pytest.approx(300e-9, rel=0.02)
 
 
+def test_tail_fit_of_a_slow_rise_stays_under_its_peak():
+    # rises over 300 ns to 4.6 mV, then decays with 500 ns
+    rise = 0.0046 * (1 - np.exp(-TAIL / 100e-9)) * np.exp(-TAIL / 500e-9) / 0.69
+    peak = np.max(np.abs(rise))
+    amplitude, tau = fit_tail(TAIL, rise)
+    assert 0 < amplitude <= peak
+    assert tau == pytest.approx(500e-9, rel=0.3)
+    amplitude, _ = fit_tail(TAIL, -rise)
+    assert -peak <= amplitude < 0
+
+
 def test_tail_fit_of_a_flat_trace_and_an_unsettled_one():
     assert fit_tail(TAIL, 1e-4 * np.ones_like(TAIL)) == (0.0, 0.0)
     with pytest.raises(ModelError):

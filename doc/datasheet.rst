@@ -4,26 +4,33 @@ rx_row row receive channel datasheet
 
 rx_row is a SKY130 hard macro that receives one row of a 7.5 MHz PZT matrix in
 a 3-D carotid ultrasound probe. It amplifies the echo on the row bus by
-18.3 dB and drives 300 pF of cable. Between receive phases it sleeps at
-13.8 uA of analog supply current, and it is settled within 0.67 us of RX_EN
-at every corner.
+17.2 dB and drives 300 pF of cable. Between receive phases it sleeps at
+39.9 uA of analog supply current, and its output is settled within 0.54 us
+of RX_EN at every corner. READY rises at 0.6 us.
 
 While the channel sleeps, reset switches hold every node that the signal
 crosses on a capacitor at its operating level, and none of them carries DC
 current. A wake-up therefore only switches branch currents on and releases
-the held nodes in a fixed order, with the bus still clamped, so that no
+the held nodes in a fixed order, with the plate still clamped, so that no
 switch samples a signal and nothing recharges through a long time constant
 after READY.
 
 Unless a table says otherwise, every figure here comes from one run: the whole
-sign-off of ``signoff/rx_row.toml`` in ``.ci/run`` on a clean clone of the
-commit that added the model (dbae799), with lna_core, lna_caps and
-precharge extracted from their layout (capacitance only), and the input
-switch, the bias generator, the cable driver and the routes between the
-cells simulated as schematic with junction areas and estimated wire loads.
-Such a figure is marked *extracted core* below. Figures marked *model* come
-from the behavioural model fitted in that run, *Icarus* from the sequencer's
-testbench and *routed* from the sequencer after the stock OpenROAD flow.
+sign-off of ``signoff/rx_row.toml`` in ``.ci/run`` on a clean clone of commit
+8b53cfe, with lna_core, lna_caps and precharge extracted from their layout
+(capacitance only), and the input switch, the bias generator, the cable
+driver and the routes between the cells simulated as schematic with junction
+areas and estimated wire loads. That run was stopped before the kick bench
+had run at three corners and before the faults check, because its model
+bench missed model_wake (design notes 5.6). The model's figures therefore
+come from the model bench run by ``signoff sim`` at the five corners on a
+later commit (91315a7), whose circuit is the same and whose model holds a
+release tail to the peak of its step, and the kick
+at those three corners from the kick bench on the same circuit (design notes
+7.5). A figure marked *extracted core* comes from such a run, *model* from
+the behavioural model, *Icarus* from the sequencer's testbench and *routed*
+from the sequencer after the stock OpenROAD flow. Bias start-up runs
+bias_gen alone and is marked *schematic*.
 
 1 Block diagram
 ===============
@@ -153,42 +160,69 @@ specification. Noise is taken at 85 C.
 ====================================== ================= ===================== ================= ==============
 Parameter                              tt                Worst (corner)        Limit             Source
 ====================================== ================= ===================== ================= ==============
-Gain at 7.5 MHz, bus to OUT            18.29 dB          18.18 dB (ff_hot)     16 to 20 dB       extracted core
--3 dB bandwidth                        74.8 MHz          55.1 MHz (ss_cold)    at least 12 MHz   extracted core
-Input noise at 7.5 MHz, 85 C           6.15 nV/rtHz      6.57 nV/rtHz (ss_hot) at most 9 nV/rtHz extracted core
-Wake-up settling, quiet                544 ns            544 ns (tt)           at most 1000 ns   extracted core
-Wake-up settling, tone before RX_EN    642 ns            667 ns (ss_cold)      at most 1000 ns   extracted core
-Wake-up settling, 20 mismatch samples  544 to 642 ns     642 ns                at most 1000 ns   extracted core
-Gain error 1 us after RX_EN            0.009 dB          0.010 dB (ss_cold)    at most 0.5 dB    extracted core
-Gain error, 20 mismatch samples        0.007 to 0.011 dB 0.011 dB              at most 0.5 dB    extracted core
-Input 1 dB compression at 7.5 MHz      176 mVpp          131 mVpp (ss_hot)     at least 60 mVpp  extracted core
-Active power                           3.14 mW           (tt only)             at most 4.5 mW    extracted core
-Standby current of VDDA                13.8 uA           (tt only)             at most 50 uA     extracted core
-LNA phase margin                       61.0 deg          58.3 deg (ff_hot)     at least 45 deg   extracted core
-Follower phase margin                  62.0 deg          59.3 deg (ff_hot)     at least 45 deg   extracted core
-Bias start-up after a 1 us supply ramp 0.98 us           2.49 us (ss_hot)      at most 10 us     extracted core
-Echo gain, whole channel and sequencer 18.34 dB          18.20 dB (ff_hot)     16 to 20 dB       extracted core
-Model against transistors on wake-up   36.2 ns           46.2 ns (ff_hot)      at most 100 ns    model
+Gain at 7.5 MHz, bus to OUT            17.21 dB          17.12 dB (ss_hot)     16 to 20 dB       extracted core
+-3 dB bandwidth                        63.3 MHz          49.0 MHz (ss_cold)    at least 12 MHz   extracted core
+Input noise at 7.5 MHz, 85 C           6.35 nV/rtHz      6.94 nV/rtHz (ss_hot) at most 9 nV/rtHz extracted core
+Wake-up settling, quiet                331 ns            356 ns (ss_cold)      at most 1000 ns   extracted core
+Wake-up settling, tone before RX_EN    525 ns            533 ns (ss_hot)       at most 1000 ns   extracted core
+Wake-up settling, 20 mismatch samples  325 to 533 ns     533 ns                at most 1000 ns   extracted core
+Gain error 1 us after RX_EN            0.005 dB          0.005 dB (tt)         at most 0.5 dB    extracted core
+Gain error, 20 mismatch samples        0.000 to 0.007 dB 0.007 dB              at most 0.5 dB    extracted core
+Input 1 dB compression at 7.5 MHz      185 mVpp          146 mVpp (ss_hot)     at least 60 mVpp  extracted core
+Active power                           3.23 mW           (tt only)             at most 4.5 mW    extracted core
+Standby current of VDDA                39.9 uA           (tt only)             at most 50 uA     extracted core
+LNA phase margin                       68.7 deg          67.2 deg (ff_hot)     at least 45 deg   extracted core
+Follower phase margin                  74.6 deg          72.7 deg (ff_cold)    at least 45 deg   extracted core
+Bias start-up after a 1 us supply ramp 0.98 us           2.49 us (ss_hot)      at most 10 us     schematic
+Echo gain, whole channel and sequencer 17.29 dB          17.20 dB (ff_hot)     16 to 20 dB       extracted core
+Model against transistors on wake-up   21.3 ns          29.5 ns (ss_hot)           at most 100 ns    model
 Sequencer bench failures               0                 (no corner)           0                 Icarus
 Unknown outputs after reset            0                 (no corner)           0                 Icarus
 Routing and antenna violations         0                 (no corner)           0                 routed
 Setup slack, 5% derate                 1.38 ns           1.38 ns (slow)        at least 0 ns     routed
-Hold slack, 5% derate                  0.106 ns          0.106 ns (fast)       at least 0 ns     routed
+Hold slack, 5% derate                  0.097 ns          0.097 ns (fast)       at least 0 ns     routed
 ====================================== ================= ===================== ================= ==============
 
-The stretch aims are a bandwidth of 16 MHz, which holds (55.1 MHz at
-ss_cold), and a wake-up within 500 ns, which is missed at every corner (533
-to 667 ns). The project adds rows of its own on the echo bench, listed in the
-following table.
+The stretch aims are a bandwidth of 16 MHz, which holds (49.0 MHz at
+ss_cold), and a wake-up within 500 ns, which holds for the quiet wake-up at
+every corner (313 to 356 ns) and is missed with a tone before RX_EN (475 to
+533 ns). The project adds rows of its own, listed in the following table.
 
-====================================== ========= ================= ============ ==============
-Parameter                              tt        Worst (corner)    Limit        Source
-====================================== ========= ================= ============ ==============
-Output shift after a 1 Vpp echo        1.8 mV    2.5 mV (ff_hot)   within 10 mV extracted core
-Gain of a 60 mVpp echo 2 us after it   18.37 dB  18.20 dB (ff_hot) 16 to 20 dB  extracted core
-Echo gain, VDDD 1.62 V and VDDA 1.98 V (ff only) 18.21 dB (ff_hot) 16 to 20 dB  extracted core
-Echo gain, VDDD 1.98 V and VDDA 1.62 V (ss only) 18.42 dB (ss_hot) 16 to 20 dB  extracted core
-====================================== ========= ================= ============ ==============
+====================================== ============== ================== =============== ==============
+Parameter                              tt             Worst (corner)     Limit           Source
+====================================== ============== ================== =============== ==============
+Output shift after a 1.4 Vpp echo      -2.6 mV        -3.3 mV (ff_hot)   within 10 mV    extracted core
+Gain of a 60 mVpp echo 2 us after it   17.30 dB       17.19 dB (ff_hot)  16 to 20 dB     extracted core
+Echo gain, VDDD 1.62 V and VDDA 1.98 V (ff only)      17.21 dB (ff_hot)  16 to 20 dB     extracted core
+Echo gain, VDDD 1.98 V and VDDA 1.62 V (ss only)      17.24 dB (ss_hot)  16 to 20 dB     extracted core
+Largest terminal voltage, signal path  1.80 V         1.9802 V (ff_cold) at most 1.98 V  extracted core
+Largest forward junction bias there    293 mV         455 mV (ff_hot)    at most 300 mV  extracted core
+OUT, toned against quiet wake-up       1.8 mV         2.3 mV (ss_hot)    within 10 mV    extracted core
+Held levels when the hold ends         -0.2 mV        -1.2 mV (ff_hot)   within 5 mV     extracted core
+OUT at READY against 20 us later       3.0 mV         5.7 mV (ss_cold)   within 10 mV    extracted core
+The same, 20 mismatch samples          -2.7 to 5.7 mV 5.7 mV             within 10 mV    extracted core
+Follower margin, lossy 50 ohm line     63.8 deg       54.9 deg (ff_cold) at least 45 deg extracted core
+Follower margin, lossy 75 ohm line     57.3 deg       48.9 deg (ff_cold) at least 45 deg extracted core
+Ring-down, lossless 75 ohm line        182 ns         497 ns (ff_cold)         at most 50 ns   extracted core
+Model gain gap to twice the bandwidth  0.190 dB         0.252 dB (ff_hot)          at most 0.5 dB  model
+====================================== ============== ================== =============== ==============
+
+The largest terminal voltage and forward bias are taken over the whole echo
+run, 1.4 Vpp burst included, and the crossings of VDDD against VDDA give
+1.92 to 1.9802 V and 231 to 455 mV. Three of these rows are not met and
+stand in signoff/pending (section 10). Power is limited at the typical corner
+only. The power bench at every corner (``make power-corners``, run once
+outside CI on the same circuit) gives the following figures.
+
+======= ============ ==============
+Corner  Active power Standby, VDDA
+======= ============ ==============
+tt      3.23 mW      39.9 uA
+ss_hot  2.68 mW      32.3 uA
+ss_cold 2.09 mW      31.8 uA
+ff_hot  5.26 mW      51.7 uA
+ff_cold 4.43 mW      50.7 uA
+======= ============ ==============
 
 Every figure of every bench at every corner is in figures.rst.
 
@@ -269,38 +303,35 @@ two settling times as model.wake_error_ns.
 
 The parameters fitted at each corner are listed in the following table, with
 the model's wake-up time against the transistors' (model bench, extracted
-core). The two poles form a complex pair at every corner. The noise corner is
-a parameter of the fit over 10 kHz to 20 MHz, where the density of the .noise
-run falls as about 1/f, and not a device's flicker corner. At every corner the
-fitted density lies within -22% and +13% of the .noise run from 100 kHz to
-50 MHz, within -6% and +13% from 3 to 12 MHz, and 4 to 5% above it at
-7.5 MHz.
+core, ``signoff sim`` at the five corners on commit 91315a7). The fit takes
+the fewest poles, up to four, that follow the .ac run within 0.1 dB from
+100 kHz to twice the -3 dB frequency, and takes four, two damped pairs, at
+every corner. The noise corner is a parameter of the fit over 10 kHz to
+20 MHz and not a device's flicker corner, and the floor is taken at each
+corner's own temperature, so it is not the noise row's figure.
 
-======= ======== ========= ====== ============ ============ ========== ========= ============ =========
-Corner  Gain at  Poles     Q      Noise floor  Noise corner 1 dB point Model     Transistors  Error
-        7.5 MHz  (MHz)            (nV/rtHz)    (MHz)        (mVpp)     wake (ns) wake (ns)    (ns)
-======= ======== ========= ====== ============ ============ ========== ========= ============ =========
-tt      18.23 dB 51.8      1.15   4.17         7.84         167        580       544          36.2
-ss_hot  18.33 dB 41.9      1.08   5.52         4.37         119        588       544          44.2
-ss_cold 18.33 dB 39.9      1.12   4.69         5.55         123        536       538          1.5
-ff_hot  18.08 dB 63.7      1.28   3.98         10.5         176        590       544          46.2
-ff_cold 17.84 dB 71.1      1.68   3.13         14.7         212        563       544          19.2
-======= ======== ========= ====== ============ ============ ========== ========= ============ =========
+======= ======== ========== =========== ======== =========== ============ ========== ============ ========= =========== =====
+Corner  Gain at  Pair 1     Pair 2      Gain gap Noise floor Noise corner 1 dB point OUT limits   Model     Transistors Error
+        7.5 MHz  (MHz, Q)   (MHz, Q)    (dB)     (nV/rtHz)   (MHz)        (mVpp)     (V)          wake (ns) wake (ns)   (ns)
+======= ======== ========== =========== ======== =========== ============ ========== ============ ========= =========== =====
+tt      17.17 dB 63.3, 0.68 167.6, 0.88 0.190    2.96        23.1         179        0.16 to 1.51 310       331         21.3
+ss_hot  17.06 dB 50.2, 0.67 133.1, 0.85 0.155    4.66        9.8          143        0.18 to 1.31 367       338         29.5
+ss_cold 17.18 dB 50.1, 0.66 126.0, 0.91 0.147    4.17        9.7          160        0.13 to 1.39 356       356         0.3
+ff_hot  17.15 dB 76.1, 0.71 207.9, 0.84 0.252    1.98        66.0         166        0.25 to 1.57 301       312         11.5
+ff_cold 17.21 dB 87.6, 0.70 220.8, 0.83 0.194    1.48        93.3         211        0.18 to 1.68 303       312         9.5
+======= ======== ========== =========== ======== =========== ============ ========== ============ ========= =========== =====
 
-The noise floor is taken at each corner's own temperature, so it is not the
-noise row's figure, which is taken at 85 C. The model's gain at 7.5 MHz is
-that of its two-pole fit and lies within 0.4 dB of the ac bench's.
+The release steps fitted at tt are listed in the following table. A tail's
+amplitude is held to the peak of its step (design notes 5.6).
 
-The release steps fitted at tt are listed in the following table.
-
-======== ========= ============ =========== ==========
-Step     Time (ns) Shift (mV)   Tail (mV)   Tau (ns)
-======== ========= ============ =========== ==========
-en       55        125.45       25.86       488.9
-pre_lna  295       -0.30        -5.37       248.2
-pre_drv  355       19.88        -7.75       688.5
-connect  395       -0.01        27.28       157.4
-======== ========= ============ =========== ==========
+======= ========= ========== ========= ========
+Step    Time (ns) Shift (mV) Tail (mV) Tau (ns)
+======= ========= ========== ========= ========
+en      55.0      -21.38     109.36    13.6
+pre_lna 295.0     -0.11      18.51     24.3
+pre_drv 355.0     0.53       4.25      519.3
+connect 395.0     -0.47      -2.45     701.9
+======= ========= ========== ========= ========
 
 7.3 Frame replay
 ----------------
@@ -317,56 +348,46 @@ wake-up tail from RX_EN at time 0, and the compression.
 
 An echo's SNR is its ideal output (gain and poles only) against the
 difference between the model's output and the ideal output of the whole
-scene, within 0.3 us of each arrival. A frame's SNR is the same over the
-whole frame. The table below was printed at tt in the same run.
+scene, within 0.3 us of each arrival, after both have passed a zero-phase
+Butterworth band-pass of order 4 over the element's band, 3.4 to 11.6 MHz
+(8.41 MHz of noise bandwidth). A frame's SNR is the same over the whole
+frame. The table below was printed by ``model/frame.py`` on the channel
+fitted at tt by the model bench of section 7.2.
 
 ::
 
   Echo SNR of 4 frames of 50 us, model fitted at tt
-  echo           depth (mm)  bus (mVpp)  frame 1   frame 2   frame 3   frame 4 
-  lens                  0.5      384.42      10.2      10.2      10.2      10.2
-  skin                  2.3       49.19      39.7      38.4      40.1      40.7
-  near wall            14.0       23.88      39.0      39.2      40.7      38.7
-  far wall             20.0       14.23      35.1      34.9      36.4      35.1
-  lumen           14.4-19.6        0.03     -21.7     -21.7     -21.3     -22.1
-  tissue           3.2-36.9        4.08      19.8      19.0      19.4      19.2
-  frame                                      10.1      10.1      10.1      10.1
+  echo           depth (mm)  bus (mVpp)  frame 1   frame 2   frame 3   frame 4
+  lens                  0.5      384.42       6.1       6.1       6.1       6.1
+  skin                  2.3       49.19      55.4      55.6      53.4      55.1
+  near wall            14.0       23.88      49.0      48.4      47.8      46.2
+  far wall             20.0       14.23      43.7      47.7      46.0      46.2
+  lumen           14.4-19.6        0.03     -12.0     -12.4     -13.7     -12.0
+  tissue           3.2-36.9        4.08      28.5      28.1      28.6      28.3
+  frame                                       6.2       6.2       6.2       6.2
+  Band 3.4 to 11.6 MHz, the element's, as a Butterworth band-pass of order 4 (8.41 MHz of noise bandwidth)
+  Output noise in the band 131 uV rms, from 20 kHz to 250 MHz 344 uV rms
 
-The lens echo is 2.3 times the 1 dB point, and its compression sets its SNR
-and the frame's. Frame 1 replayed with the tanh removed gives 35.0 dB for the
-lens and 22.9 dB for the frame. Replayed without the wake-up tail, no figure
-moves by more than 0.2 dB, because the modelled output is within 10 mV of its
-level by 0.58 us and the lens echo arrives at 0.60 us. The walls' SNR is 35 to
-41 dB. The lumen's scatterers lie below the noise of one element, as they do
-without beamforming.
+The lens echo is 2.3 times the 1 dB point, and its compression and the phase
+lag of the compressed tone set its SNR and the frame's. The skin, the walls
+and the tissue are limited by noise. The lumen's scatterers lie below the
+noise of one element, as they do without beamforming.
 
 7.4 Records
 -----------
 
 The records that are too long for CI run on the model (``make records``, on the
-model that ``make model`` fits at tt). Each ends in a check of the model
-against its own fitted figure, and ``make records`` fails when one misses.
-model/records.py was run on the model fitted at tt in the run above, and gave
-the figures below. Both checks were met.
+model that ``make model`` fits at tt): a full compression sweep and a 2 ms
+output spectrum, each ending in a check of the model against its own fitted
+figure, and ``make records`` fails when one misses. They were last run on the
+model fitted before the bus was moved to vbus and the follower's input to a
+native device, where both checks were met (the 1 dB point within 0.002 dB of
+the tone steps, and the in-band noise within 0.7% of the fit). They were not
+run again on the repaired channel.
 
-::
-
-  Compression sweep at 7.5 MHz (bus mVpp, gain dB, OUT mVpp)
-        10.0    18.22      81.5
-        25.1    18.20     204.2
-        63.1    18.07     505.2
-       100.0    17.84     779.8
-       158.5    17.30    1161.6
-       251.2    16.16    1613.7
-       398.1    14.08    2014.6
-      1000.0     7.42    2350.2
-    1 dB point of the model 165.1 mVpp against the fitted 167.3 mVpp (-1.3%, within 3%: met)
-  Output noise over 2 ms, 3.4 to 11.6 MHz: 144 uV rms at OUT, 5.61 nV/rtHz at the bus at 7.5 MHz
-    median of the referred density against the fit -0.6% (within 5%: met)
-
-The tanh limits OUT at 2.35 Vpp, more than the follower can swing, so the
-model understates the compression of echoes far beyond the 1 dB point. It is
-meant for echoes up to a few times that point.
+The model holds OUT within the limits that it measured during the tone steps,
+and above the last step its fundamental is held, so it is meant for echoes up
+to the largest step, 560 mVpp on the bus.
 
 8 Sequencer
 ===========
@@ -380,7 +401,7 @@ results of the run above are listed in the following table.
 ===================================== ===================================================
 Check                                 Result
 ===================================== ===================================================
-Testbench (seq)                       0 failures over 146729 cycles: every step
+Testbench (seq)                       0 failures over 154820 cycles: every step
                                       interrupted, the least sleep, RX_EN as a level,
                                       reset at every step and every cycle of the hold,
                                       RX_EN between clock edges, and 3 seeded random runs
@@ -388,12 +409,12 @@ Testbench (seq)                       0 failures over 146729 cycles: every step
 Reset test                            0 unknown outputs, RST_N low from time 0
 Planted bugs (tests/seq/mutants.sh)   8 of 8 logic bugs caught, 4 of 4 broken inputs
                                       stop the bench, 0 failures on the product
-Flow (flow)                           60 x 60 um die, 74 cells with 16 flip-flops, 40%
-                                      utilisation, 0 routing DRC and antenna violations
-Setup slack, 5% derate                1.38 ns at the slow corner (ss, 100 C, 1.60 V),
-                                      1.81 ns at the fast corner
-Hold slack, 5% derate                 0.106 ns at the fast corner (ff, -40 C, 1.95 V),
-                                      0.382 ns at the slow corner
+Flow (flow)                           60 x 60 um die, 0 routing DRC and antenna
+                                      violations
+Setup slack, 5% derate                1.38 ns, worst at the slow corner (ss, 100 C,
+                                      1.60 V)
+Hold slack, 5% derate                 0.097 ns, worst at the fast corner (ff, -40 C,
+                                      1.95 V)
 ===================================== ===================================================
 
 The outputs are given 4 ns after the clock edge for their wires to the kit
@@ -420,7 +441,7 @@ Cell        Area (um2)    Size (um)
 =========== ============= ==================
 lna_core    5917          43.3 x 136.5
 lna_caps    12245         139.9 x 87.6
-precharge   198           14.9 x 13.3
+precharge   109           11.4 x 9.6
 =========== ============= ==================
 
 The drawn cells, left to right (scripts/layout_plot.py, ``make docs``):

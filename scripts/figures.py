@@ -71,7 +71,8 @@ def bench_table(bench, runs):
     return "\n".join(lines)
 
 
-def main(spec_root="build/signoff/rx_row/spec", out="doc/figures.rst"):
+def main(spec_root="build/signoff/rx_row/spec", out="doc/figures.rst",
+         run="the last whole sign-off run of signoff/rx_row.toml"):
     tables = collect(spec_root)
     text = [
         "..",
@@ -82,8 +83,8 @@ def main(spec_root="build/signoff/rx_row/spec", out="doc/figures.rst"):
         "rx_row figures by corner",
         "=========================",
         "",
-        "Every figure that the benches print, from the last whole sign-off run of",
-        "signoff/rx_row.toml. lna_core, lna_caps and precharge are simulated from",
+        f"Every figure that the benches print, from {run}.",
+        "lna_core, lna_caps and precharge are simulated from",
         "their extracted layout (capacitance only); rx_switch, bias_gen,",
         "cable_driver and the routes between the cells are schematic with",
         "estimated wire loads. The model bench fits the behavioural model to block",
@@ -101,4 +102,4 @@ def main(spec_root="build/signoff/rx_row/spec", out="doc/figures.rst"):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])

@@ -2,8 +2,9 @@
 
 rx_row is a SKY130 hard macro: one row receive channel of a 3-D carotid ultrasound
 probe ASIC. It takes the row receive bus of a 7.5 MHz PZT matrix, amplifies the echo
-by 18.3 dB and drives 300 pF of cable. Between receive phases it sleeps at 14 uA of
-analog supply current, and it is settled within 0.67 us of RX_EN at every corner. While asleep, every
+by 17.2 dB and drives 300 pF of cable. Between receive phases it sleeps at 40 uA of
+analog supply current, and its output is settled within 0.54 us of RX_EN at every
+corner, before READY rises at 0.6 us. While asleep, every
 node that the signal crosses on a capacitor is held at its operating level by reset
 switches that carry no DC current, so a wake-up only switches branch currents on.
 
@@ -42,7 +43,7 @@ The macro has the following ports. Both supplies run from 1.62 to 1.98 V.
 | CLK    | input     | 50 MHz sequencer clock |
 | RST_N  | input     | asynchronous reset, active low; forces sleep at once, and the precharge is then held for 50 cycles |
 | RX_EN  | input     | receive enable, a level, asynchronous to CLK |
-| READY  | output    | high 21 cycles (400 to 420 ns) after RX_EN, once the channel is awake |
+| READY  | output    | high 30 cycles (580 to 600 ns) after RX_EN, once OUT is within 10 mV of its settled level |
 
 RX_EN must stay low for at least 1.0 us (50 clock cycles) for the next wake-up to start
 on its rising edge. A rise during that hold is not lost: the wake-up starts when the hold
@@ -50,9 +51,12 @@ ends, and then takes its 1 us from there.
 
 ## 3 Results
 
-The table gives the figures of the whole sign-off run `signoff run signoff/rx_row.toml`
-in `.ci/run` on a clean clone of commit dbae799, the same run as the datasheet's, at
-tt (1.80 V, 27 C; noise at 85 C) and at the worst of the five corners. lna_core,
+The table gives the figures of the datasheet's runs at tt (1.80 V, 27 C; noise at
+85 C) and at the worst of the five corners: the whole sign-off `signoff run
+signoff/rx_row.toml` in `.ci/run` on a clean clone of commit 8b53cfe, stopped before
+its faults check when its model bench missed model_wake, and the model bench of a
+later commit, 91315a7, which mends that fit on the same circuit (the datasheet's
+introduction says which figure comes from where). lna_core,
 lna_caps and precharge are simulated from their extracted layout (capacitance only).
 rx_switch, bias_gen, cable_driver and the routes between the cells are schematic, with
 junction areas and estimated wire loads, until the top level is drawn. signoff reports
@@ -62,28 +66,32 @@ such a mixed run as met "on the schematic". Every corner is listed in
 
 | Figure | tt | Worst corner | Limit | Bench | Source |
 |--------|----|--------------|-------|-------|--------|
-| gain at 7.5 MHz | 18.29 dB | 18.18 dB (ff_hot) | 16 to 20 dB | ac | core extracted |
-| -3 dB bandwidth | 74.8 MHz | 55.1 MHz (ss_cold) | at least 12 MHz (stretch 16) | ac | core extracted |
-| input-referred noise at 7.5 MHz, 85 C | 6.15 nV/rtHz | 6.57 nV/rtHz (ss_hot) | at most 9 nV/rtHz | noise | core extracted |
-| wake-up settling, quiet / tone before RX_EN | 544 / 642 ns | 667 ns (ss_cold, tone) | at most 1000 ns (stretch 500, missed) | wake | core extracted |
-| wake-up settling, 20 mismatch samples | 544 to 642 ns | 642 ns | at most 1000 ns | wake | core extracted |
-| gain error 1 us after RX_EN | 0.009 dB | 0.010 dB (ss_cold) | at most 0.5 dB | wake | core extracted |
-| gain error, 20 mismatch samples | 0.007 to 0.011 dB | 0.011 dB | at most 0.5 dB | wake | core extracted |
-| input 1 dB compression | 176 mVpp | 131 mVpp (ss_hot) | at least 60 mVpp | p1db | core extracted |
-| active power | 3.14 mW | (tt only) | at most 4.5 mW | power | core extracted |
-| standby current of VDDA | 13.8 uA | (tt only) | at most 50 uA | power | core extracted |
-| LNA phase margin | 61.0 deg | 58.3 deg (ff_hot) | at least 45 deg | stab | core extracted |
-| follower phase margin | 62.0 deg | 59.3 deg (ff_hot) | at least 45 deg | stab | core extracted |
-| bias start-up, 1 us / 100 us ramp | 0.98 / 0 us | 2.49 us (ss_hot, 1 us) | at most 10 us | startup | core extracted |
-| echo gain, whole channel and sequencer | 18.34 dB | 18.20 dB (ff_hot) | 16 to 20 dB | echo | core extracted |
-| output shift after a 1 Vpp echo | 1.8 mV | 2.5 mV (ff_hot) | within 10 mV (own row) | echo | core extracted |
-| gain of a 60 mVpp echo 2 us after it | 18.37 dB | 18.20 dB (ff_hot) | 16 to 20 dB (own row) | echo | core extracted |
-| echo gain, VDDD 1.62 V and VDDA 1.98 V | | 18.21 dB (ff_hot) | 16 to 20 dB (own row) | echo | core extracted |
-| echo gain, VDDD 1.98 V and VDDA 1.62 V | | 18.42 dB (ss_hot) | 16 to 20 dB (own row) | echo | core extracted |
-| model against transistors on wake-up | 36.2 ns | 46.2 ns (ff_hot) | at most 100 ns | model | model fitted to the core extracted |
+| gain at 7.5 MHz | 17.21 dB | 17.12 dB (ss_hot) | 16 to 20 dB | ac | core extracted |
+| -3 dB bandwidth | 63.3 MHz | 49.0 MHz (ss_cold) | at least 12 MHz (stretch 16) | ac | core extracted |
+| input-referred noise at 7.5 MHz, 85 C | 6.35 nV/rtHz | 6.94 nV/rtHz (ss_hot) | at most 9 nV/rtHz | noise | core extracted |
+| wake-up settling, quiet / tone before RX_EN | 331 / 525 ns | 533 ns (ss_hot, tone) | at most 1000 ns (stretch 500, missed with a tone) | wake | core extracted |
+| wake-up settling, 20 mismatch samples | 325 to 533 ns | 533 ns | at most 1000 ns | wake | core extracted |
+| gain error 1 us after RX_EN | 0.005 dB | 0.005 dB (tt) | at most 0.5 dB | wake | core extracted |
+| input 1 dB compression | 185 mVpp | 146 mVpp (ss_hot) | at least 60 mVpp | p1db | core extracted |
+| active power | 3.23 mW | (tt only; 5.26 mW at ff_hot) | at most 4.5 mW | power | core extracted |
+| standby current of VDDA | 39.9 uA | (tt only; 51.7 uA at ff_hot) | at most 50 uA | power | core extracted |
+| LNA phase margin | 68.7 deg | 67.2 deg (ff_hot) | at least 45 deg | stab | core extracted |
+| follower phase margin, 300 pF | 74.6 deg | 72.7 deg (ff_cold) | at least 45 deg | stab | core extracted |
+| follower margin into a lossy 50 / 75 ohm line | 63.8 / 57.3 deg | 48.9 deg (ff_cold, 75 ohm) | at least 45 deg (own row) | stab | core extracted |
+| ring-down into a lossless 75 ohm line | 182 ns | 497 ns (ff_cold) | at most 50 ns (own row, missed) | kick | core extracted |
+| bias start-up, 1 us / 100 us ramp | 0.98 / 0 us | 2.49 us (ss_hot, 1 us) | at most 10 us | startup | schematic |
+| echo gain, whole channel and sequencer | 17.29 dB | 17.20 dB (ff_hot) | 16 to 20 dB | echo | core extracted |
+| output shift after a 1.4 Vpp echo | -2.6 mV | -3.3 mV (ff_hot) | within 10 mV (own row) | echo | core extracted |
+| largest terminal voltage on the signal path | 1.80 V | 1.9802 V (ff_cold) | at most 1.98 V (own row, missed) | echo | core extracted |
+| largest forward junction bias on it | 293 mV | 455 mV (ff_hot) | at most 300 mV (own row, missed) | echo | core extracted |
+| OUT after a toned against a quiet wake-up | 1.8 mV | 2.3 mV (ss_hot) | within 10 mV (own row) | wake | core extracted |
+| held levels when the hold ends | -0.2 mV | -1.2 mV (ff_hot) | within 5 mV (own row) | wake | core extracted |
+| OUT at READY against its level 20 us later | 3.0 mV | 5.7 mV (ss_cold) | within 10 mV (own row) | wake | core extracted |
+| model against transistors on wake-up | 21.3 ns | 29.5 ns (ss_hot) | at most 100 ns | model | model fitted to the core extracted |
+| model gain gap to twice the bandwidth | 0.190 dB | 0.252 dB (ff_hot) | at most 0.5 dB (own row) | model | model fitted to the core extracted |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | (no corner) | 0, 0 | seq | Icarus |
 | routing and antenna violations | 0 | (no corner) | 0 | flow | routed |
-| setup and hold slack, 5% derate | | 1.38 ns (slow), 0.106 ns (fast) | at least 0 ns | flow | routed |
+| setup and hold slack, 5% derate | | 1.38 ns (slow), 0.097 ns (fast) | at least 0 ns | flow | routed |
 
 The drawn cells are judged on their own, each with the rest of the channel as
 schematic, by their analog configurations: zero DRC errors in the kit's KLayout deck
@@ -91,9 +99,9 @@ and in Magic, an LVS match, and one row each.
 
 | Cell | Area | Row | Figure, worst corner |
 |------|------|-----|----------------------|
-| lna_core | 5917 um2 (43.3 x 136.5 um) | lna_stability | 56.6 deg (ff_hot), at least 45 |
-| lna_caps | 12245 um2 (139.9 x 87.6 um) | gain | 18.21 to 18.39 dB, 16 to 20 |
-| precharge | 198 um2 (14.9 x 13.3 um) | wake_settle, out_release (own) | 667 ns (ss_cold), at most 1000; -0.22 mV (ss_hot), within 20 |
+| lna_core | 5917 um2 (43.3 x 136.5 um) | lna_stability | 66.1 deg (ff_hot), at least 45 |
+| lna_caps | 12245 um2 (139.9 x 87.6 um) | gain | 17.13 to 17.26 dB, 16 to 20 |
+| precharge | 109 um2 (11.4 x 9.6 um) | wake_settle, out_release (own) | 533 ns (tt), at most 1000; -0.73 mV (ss_cold), within 20 |
 
 ![The drawn core: lna_core, lna_caps and precharge](doc/plots/layout.png)
 
@@ -102,8 +110,10 @@ and in Magic, an LVS match, and one row each.
 The project needs the sign-off command `signoff`, installed on the machine, and
 judges every landing with it. Only `SIGNOFF PASS`, its last line, is signed off; a row
 that stands in [signoff/pending](signoff/pending) turns the verdict into `SIGNOFF OPEN`.
-In the run above all four configurations end in `SIGNOFF PASS`. The pending list
-holds only the missed 500 ns stretch aim, which gates nothing.
+In the run above lna_core, lna_caps and precharge end in `SIGNOFF PASS`. The
+pending list holds the ring-down into a lossless line and the stress rows, which
+are not met, and the missed 500 ns stretch aim, which gates nothing, so rx_row's
+verdict can be no better than `SIGNOFF OPEN`.
 
 | Command | What it does |
 |---------|--------------|

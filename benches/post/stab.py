@@ -55,16 +55,16 @@ def phase_margin(freq, loop):
     return margin, 10 ** (x0 + share * (x1 - x0))
 
 
-def _check_sweep(freq, loop):
+def _check_sweep(freq, loop, name="loop gain"):
     freq = np.asarray(freq, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     if freq.ndim != 1 or freq.size != loop.size or freq.size < 3:
-        raise MeasureError("frequency and loop gain differ in length")
+        raise MeasureError(f"frequency and {name} differ in length")
     if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))):
         raise MeasureError("the sweep holds nan or inf")
     if np.any(np.diff(freq) <= 0):
         raise MeasureError("frequencies must rise")
-    if np.any(loop == 0):
+    if name == "loop gain" and np.any(loop == 0):
         raise MeasureError("the loop gain is zero at some frequency")
     return freq, loop
 
@@ -130,14 +130,7 @@ def worst_margin(freq, loop):
 
 def least_real_part(freq, impedance):
     """(real part, frequency) where an impedance sweep has its least real part."""
-    freq = np.asarray(freq, dtype=float)
-    impedance = np.asarray(impedance, dtype=complex)
-    if freq.ndim != 1 or freq.size != impedance.size or freq.size < 3:
-        raise MeasureError("frequency and impedance differ in length")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(impedance))):
-        raise MeasureError("the sweep holds nan or inf")
-    if np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequencies must rise")
+    freq, impedance = _check_sweep(freq, impedance, "impedance")
     i = int(np.argmin(impedance.real))
     return impedance.real[i], freq[i]
 

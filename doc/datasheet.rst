@@ -175,7 +175,7 @@ LNA phase margin                       68.7 deg          67.2 deg (ff_hot)     a
 Follower phase margin                  74.6 deg          72.7 deg (ff_cold)    at least 45 deg   extracted core
 Bias start-up after a 1 us supply ramp 0.98 us           2.49 us (ss_hot)      at most 10 us     schematic
 Echo gain, whole channel and sequencer 17.29 dB          17.20 dB (ff_hot)     16 to 20 dB       extracted core
-Model against transistors on wake-up   21.3 ns          29.5 ns (ss_hot)           at most 100 ns    model
+Model against transistors on wake-up   21.3 ns           29.5 ns (ss_hot)      at most 100 ns    model
 Sequencer bench failures               0                 (no corner)           0                 Icarus
 Unknown outputs after reset            0                 (no corner)           0                 Icarus
 Routing and antenna violations         0                 (no corner)           0                 routed
@@ -203,8 +203,8 @@ OUT at READY against 20 us later       3.0 mV         5.7 mV (ss_cold)   within 
 The same, 20 mismatch samples          -2.7 to 5.7 mV 5.7 mV             within 10 mV    extracted core
 Follower margin, lossy 50 ohm line     63.8 deg       54.9 deg (ff_cold) at least 45 deg extracted core
 Follower margin, lossy 75 ohm line     57.3 deg       48.9 deg (ff_cold) at least 45 deg extracted core
-Ring-down, lossless 75 ohm line        182 ns         497 ns (ff_cold)         at most 50 ns   extracted core
-Model gain gap to twice the bandwidth  0.190 dB         0.252 dB (ff_hot)          at most 0.5 dB  model
+Ring-down, lossless 75 ohm line        182 ns         497 ns (ff_cold)   at most 50 ns   extracted core
+Model gain gap to twice the bandwidth  0.190 dB       0.252 dB (ff_hot)  at most 0.5 dB  model
 ====================================== ============== ================== =============== ==============
 
 The largest terminal voltage and forward bias are taken over the whole echo

@@ -484,8 +484,8 @@ held only in part and stand in signoff/pending.
        fast corner whatever the design, because the gate NMOS has 1.98 V
        from gate to bulk.
      - high
-     - stress_v takes |Vgs|, |Vgd| and |Vds| only, at most 1.98 V, what the
-       supply itself puts across a device.
+     - stress_v takes the magnitudes of Vgs, Vgd and Vds only, at most
+       1.98 V, what the supply itself puts across a device.
      - stress_terminal.
      - closed
 

@@ -331,7 +331,7 @@ synchroniser stage unconstrained. It now has a zero input delay as its
 reference and a 2 ns maximum delay in place of setup.
 
 5 Model compression, noise band and poles
-==================================
+=========================================
 
 5.1 Compression from one knee
 -----------------------------
@@ -386,7 +386,6 @@ envelope comes from a Hilbert transform, and for a tone that starts or stops
 abruptly it is off by about 1/(pi w t) at a time t from the edge. The tones
 that measure the model's gain now rise and fall over 12 cycles of a raised
 cosine. The echoes of a frame are Gaussian pulses and need no such ramp.
-=======
 
 5.6 A release tail carried back above its peak
 ----------------------------------------------

@@ -17,20 +17,16 @@ after READY.
 
 Unless a table says otherwise, every figure here comes from one run: the whole
 sign-off of ``signoff/rx_row.toml`` in ``.ci/run`` on a clean clone of commit
-8b53cfe, with lna_core, lna_caps and precharge extracted from their layout
+91315a7, with lna_core, lna_caps and precharge extracted from their layout
 (capacitance only), and the input switch, the bias generator, the cable
 driver and the routes between the cells simulated as schematic with junction
-areas and estimated wire loads. That run was stopped before the kick bench
-had run at three corners and before the faults check, because its model
-bench missed model_wake (design notes 5.6). The model's figures therefore
-come from the model bench run by ``signoff sim`` at the five corners on a
-later commit (91315a7), whose circuit is the same and whose model holds a
-release tail to the peak of its step, and the kick
-at those three corners from the kick bench on the same circuit (design notes
-7.5). A figure marked *extracted core* comes from such a run, *model* from
-the behavioural model, *Icarus* from the sequencer's testbench and *routed*
-from the sequencer after the stock OpenROAD flow. Bias start-up runs
-bias_gen alone and is marked *schematic*.
+areas and estimated wire loads. Such a figure is marked *extracted core*
+below. Figures marked *model* come from the behavioural model fitted in that
+run, *Icarus* from the sequencer's testbench and *routed* from the sequencer
+after the stock OpenROAD flow. Bias start-up runs bias_gen alone and is
+marked *schematic*. The curves of section 6 were drawn from an earlier run of
+the same benches on the same circuit (commit 8b53cfe), which gave the same
+figures.
 
 1 Block diagram
 ===============
@@ -303,7 +299,7 @@ two settling times as model.wake_error_ns.
 
 The parameters fitted at each corner are listed in the following table, with
 the model's wake-up time against the transistors' (model bench, extracted
-core, ``signoff sim`` at the five corners on commit 91315a7). The fit takes
+core, the run above). The fit takes
 the fewest poles, up to four, that follow the .ac run within 0.1 dB from
 100 kHz to twice the -3 dB frequency, and takes four, two damped pairs, at
 every corner. The noise corner is a parameter of the fit over 10 kHz to

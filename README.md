@@ -51,12 +51,9 @@ ends, and then takes its 1 us from there.
 
 ## 3 Results
 
-The table gives the figures of the datasheet's runs at tt (1.80 V, 27 C; noise at
-85 C) and at the worst of the five corners: the whole sign-off `signoff run
-signoff/rx_row.toml` in `.ci/run` on a clean clone of commit 8b53cfe, stopped before
-its faults check when its model bench missed model_wake, and the model bench of a
-later commit, 91315a7, which mends that fit on the same circuit (the datasheet's
-introduction says which figure comes from where). lna_core,
+The table gives the figures of the whole sign-off run `signoff run signoff/rx_row.toml`
+in `.ci/run` on a clean clone of commit 91315a7, the same run as the datasheet's, at
+tt (1.80 V, 27 C; noise at 85 C) and at the worst of the five corners. lna_core,
 lna_caps and precharge are simulated from their extracted layout (capacitance only).
 rx_switch, bias_gen, cable_driver and the routes between the cells are schematic, with
 junction areas and estimated wire loads, until the top level is drawn. signoff reports

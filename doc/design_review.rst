@@ -405,7 +405,7 @@ held only in part and stand in signoff/pending.
    * - 22
      - READY rises at 420 ns, but OUT enters its 10 mV band at 544 to 667 ns.
      - medium
-     - The settling is faster (319 to 357 ns quiet, 475 to 533 ns with a
+     - The settling is faster (313 to 356 ns quiet, 475 to 533 ns with a
        tone), and READY rises 30 cycles (600 ns) after RX_EN. The 500 ns
        stretch is still missed with a tone.
      - ready_settled and ready_settled_mismatch, rows of the project's own:

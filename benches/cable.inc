@@ -62,48 +62,3 @@ x8  n7 n8 cable_hundred rs={r/1000} ls={l/1000} cs={c/1000}
 x9  n8 n9 cable_hundred rs={r/1000} ls={l/1000} cs={c/1000}
 x10 n9 far cable_hundred rs={r/1000} ls={l/1000} cs={c/1000}
 .ends cable_lossy
-
-* ---------------------------------------------------------------- lossless, L and C only
-.subckt line_section a b ls=1n cs=1p
-l1 a b {ls}
-c1 b 0 {cs}
-.ends line_section
-
-.subckt line_ten a b ls=1n cs=1p
-x1  a  n1 line_section ls={ls} cs={cs}
-x2  n1 n2 line_section ls={ls} cs={cs}
-x3  n2 n3 line_section ls={ls} cs={cs}
-x4  n3 n4 line_section ls={ls} cs={cs}
-x5  n4 n5 line_section ls={ls} cs={cs}
-x6  n5 n6 line_section ls={ls} cs={cs}
-x7  n6 n7 line_section ls={ls} cs={cs}
-x8  n7 n8 line_section ls={ls} cs={cs}
-x9  n8 n9 line_section ls={ls} cs={cs}
-x10 n9 b  line_section ls={ls} cs={cs}
-.ends line_ten
-
-.subckt line_hundred a b ls=1n cs=1p
-x1  a  n1 line_ten ls={ls} cs={cs}
-x2  n1 n2 line_ten ls={ls} cs={cs}
-x3  n2 n3 line_ten ls={ls} cs={cs}
-x4  n3 n4 line_ten ls={ls} cs={cs}
-x5  n4 n5 line_ten ls={ls} cs={cs}
-x6  n5 n6 line_ten ls={ls} cs={cs}
-x7  n6 n7 line_ten ls={ls} cs={cs}
-x8  n7 n8 line_ten ls={ls} cs={cs}
-x9  n8 n9 line_ten ls={ls} cs={cs}
-x10 n9 b  line_ten ls={ls} cs={cs}
-.ends line_hundred
-
-.subckt cable_lossless a l=1u c=300p
-x1  a  n1 line_hundred ls={l/1000} cs={c/1000}
-x2  n1 n2 line_hundred ls={l/1000} cs={c/1000}
-x3  n2 n3 line_hundred ls={l/1000} cs={c/1000}
-x4  n3 n4 line_hundred ls={l/1000} cs={c/1000}
-x5  n4 n5 line_hundred ls={l/1000} cs={c/1000}
-x6  n5 n6 line_hundred ls={l/1000} cs={c/1000}
-x7  n6 n7 line_hundred ls={l/1000} cs={c/1000}
-x8  n7 n8 line_hundred ls={l/1000} cs={c/1000}
-x9  n8 n9 line_hundred ls={l/1000} cs={c/1000}
-x10 n9 far line_hundred ls={l/1000} cs={c/1000}
-.ends cable_lossless

@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/rx_row.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise stab startup wake p1db power echo
+BENCHES := ac noise stab startup wake powerup p1db power echo
 CORNER  ?= tt
 
 .PHONY: all rtl sizing layout test unit seq mutants flow model frame records signoff pending docs crossings \

@@ -36,7 +36,7 @@ save VDDA xdut.connect xdut.pre_drv xdut.pre_lna xdut.xana.plate xdut.xana.inp
 + xdut.xana.vmid xdut.xana.vdrv xdut.xana.vplate xdut.xana.xsw.connect_b
 + xdut.xana.xlna.tail xdut.xana.xlna.fold_l xdut.xana.xlna.fold_r xdut.xana.xlna.src_r
 + xdut.xana.xlna.vcn_r xdut.xana.xlna.vcp_r xdut.xana.xpre.pre_drv_b
-+ xdut.xana.xpre.pre_lna_b xdut.xana.xdrv.a
++ xdut.xana.xpre.pre_lna_b xdut.xana.xdrv.a xdut.xana.xdrv.kd
 tran 0.2n 10.17u 0 1n
 wrdata echo.dat v(OUT) v(ROWBUS) v(READY) v(env)
 wrdata stress.dat all

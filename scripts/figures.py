@@ -10,8 +10,8 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-BENCHES = ("ac", "noise", "stab", "startup", "wake", "p1db", "power", "echo", "kick", "model", "seq",
-           "flow")
+BENCHES = ("ac", "noise", "stab", "startup", "wake", "powerup", "p1db", "power", "echo", "kick",
+           "model", "seq", "flow")
 
 
 def read_figures(folder):
@@ -91,7 +91,7 @@ def main(spec_root="build/signoff/rx_row/spec", out="doc/figures.rst",
         "runs of that circuit at each corner. seq is the sequencer's Icarus",
         "testbench and flow its routed timing. Neither has a corner, and both",
         "stand under tt. Where a bench prints a figure twice, or a corner is run",
-        "at two settings, the cell gives the lowest and the highest value.",
+        "at several settings, the cell gives the lowest and the highest value.",
         "",
     ]
     for bench, runs in tables.items():

@@ -150,6 +150,20 @@ xtxp  xr   dl   y    VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 xsy   y    en   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1  $ y at VDDA asleep, same as p
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 
+* ---- sleep keeper ----------------------------------------------------------
+* Asleep, xk follows drvin, which is held at vdrv, and holds OUT 0.16 to
+* 0.27 V above its awake level at the sink's current. OUT is kept above that
+* level on purpose: at a wake-up m2 pulls it down within the sampling window,
+* while from below the pull-up has only its idle current and would slew OUT
+* across the releases of pre_lna and pre_drv. The keeper also charges OUT
+* after power-up, where it would otherwise float near 0 V for milliseconds.
+xks   kd   en   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1    $ on asleep only
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xk    kd   drvin OUT VSSA sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 nf=1 $ xm1's device at 1/40 of its width
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xksink OUT vbn  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1  $ 0.13 to 0.27 uA, counted in standby
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+
 * ---- line termination ------------------------------------------------------
 * Above 1 GHz the follower's output impedance turns negative, so the returns
 * of a cable line would grow. 74 ohm through 10 pF to VSSA keeps its real part
@@ -187,6 +201,7 @@ cw_rstb rstb VSSA 5f
 cw_rst  rst  VSSA 5f
 cw_nr   nr   VSSA 2f
 cw_sn   sn   VSSA 10f
+cw_kd   kd   VSSA 5f
 cbp_cc  p    VSSA 24f
 
 .ends cable_driver

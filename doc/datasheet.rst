@@ -5,8 +5,9 @@ rx_row row receive channel datasheet
 rx_row is a SKY130 hard macro that receives one row of a 7.5 MHz PZT matrix in
 a 3-D carotid ultrasound probe. It amplifies the echo on the row bus by
 17.2 dB and drives 300 pF of cable. Between receive phases it sleeps at
-39.9 uA of analog supply current, and its output is settled within 0.54 us
-of RX_EN at every corner. READY rises at 0.6 us.
+40.1 uA of analog supply current. After the least sleep (1 us), its output
+is settled within 0.54 us of RX_EN at every corner. After a long sleep it
+settles later. READY rises at 0.6 us.
 
 While the channel sleeps, reset switches hold every node that the signal
 crosses on a capacitor at its operating level, and none of them carries DC
@@ -17,16 +18,14 @@ after READY.
 
 Unless a table says otherwise, every figure here comes from one run: the whole
 sign-off of ``signoff/rx_row.toml`` in ``.ci/run`` on a clean clone of commit
-91315a7, with lna_core, lna_caps and precharge extracted from their layout
+331a6c5, with lna_core, lna_caps and precharge extracted from their layout
 (capacitance only), and the input switch, the bias generator, the cable
 driver and the routes between the cells simulated as schematic with junction
 areas and estimated wire loads. Such a figure is marked *extracted core*
 below. Figures marked *model* come from the behavioural model fitted in that
 run, *Icarus* from the sequencer's testbench and *routed* from the sequencer
 after the stock OpenROAD flow. Bias start-up runs bias_gen alone and is
-marked *schematic*. The curves of section 6 were drawn from an earlier run of
-the same benches on the same circuit (commit 8b53cfe), which gave the same
-figures.
+marked *schematic*. The curves of section 6 were drawn from the same run.
 
 1 Block diagram
 ===============
@@ -48,12 +47,14 @@ The channel has five analog cells and a sequencer.
     precharge: inp, fb to vcmi and lna_out to vmid while pre_lna
                drvin to vdrv while pre_drv
     rx_switch: bus to vbus while en is low, plate to vplate until connect
+    cable_driver: a keeper holds OUT above its awake level while en is low
     rx_sequencer (50 MHz, kit buffers on VDDD): en, pre_lna, pre_drv, connect, READY
 
 2 Ports
 =======
 
-The macro has the following ports. Both supplies run from 1.62 to 1.98 V.
+The macro has the following ports. Both supplies run from 1.62 to 1.98 V;
+the noise figures hold with VDDD at VDDA.
 
 ====== ========= ===============================================================
 Port   Direction Description
@@ -67,7 +68,7 @@ OUT    output    cable output, 300 pF
 CLK    input     50 MHz sequencer clock
 RST_N  input     asynchronous reset, active low, which forces sleep at once
 RX_EN  input     receive enable, a level, asynchronous to CLK
-READY  output    high 30 cycles (580 to 600 ns) after RX_EN, once OUT is within 10 mV of its settled level
+READY  output    high 30 cycles (580 to 600 ns) after RX_EN. After the least sleep OUT is then within 10 mV of its settled level; after a long sleep it can still be more than 10 mV off.
 ====== ========= ===============================================================
 
 3 Application conditions
@@ -83,10 +84,13 @@ Element                Butterworth-Van Dyke: C0 1.2 pF, Rm 6.8 kohm, Lm 317 uH,
                        Cm 1.42 pF (series resonance 7.5 MHz, about 45% bandwidth)
 Row bus                4.5 pF, one element selected
 Cable                  300 pF at OUT
-VDDA, VDDD             1.62 to 1.98 V, independently
+VDDA, VDDD             1.62 to 1.98 V each; the noise figures hold with VDDD at
+                       VDDA
 Temperature            0 to 85 C
 Clock                  50 MHz on CLK
 RX_EN low time         at least 1.0 us (50 cycles) for a wake-up on its rising edge
+Power-up               the first rising RX_EN at least 10 us after both supplies
+                       reach 1.62 V (a 10 us ramp from 0 V, RST_N low through it)
 Transmit               an off-chip T/R switch keeps the bus within the rails
 ====================== ==========================================================
 
@@ -107,6 +111,14 @@ does not flow through the plate's hold. At vbus a
 between the bus and vbus clip a stronger one about 0.6 V either side of vbus
 without rectifying it. drvin rests at VDDA/2, so it stays within the rails
 for any swing of the LNA output.
+
+The follower is off, and a copy of its input device at 1/40 of its width,
+switched to VDDA, holds OUT 0.16 to 0.27 V above its awake level at a
+current of 0.13 to 0.27 uA. At a wake-up the follower's pull-down brings OUT
+to its level within 250 ns of RX_EN, before the first held node is released
+at 300 ns. A start from below would leave the slew to the weak pull-up and
+carry it across the releases. The keeper also charges the cable after
+power-up.
 
 4.2 Wake-up
 -----------
@@ -151,61 +163,74 @@ hold counts from the second clock edge after RST_N rises.
 The characteristics are listed in the following table at the typical corner
 (tt: 1.80 V, 27 C) and at the worst of the five corners (tt, slow and fast
 process at 1.62 and 1.98 V, each at 0 and 85 C), against the limit of the
-specification. Noise is taken at 85 C.
+specification. Noise is taken at 85 C, with VDDD equal to VDDA. The input
+gate is driven from VDDD, so a VDDD below VDDA raises the noise, and with
+VDDD at 1.62 V and VDDA at 1.98 V it exceeds the specification's 9 nV/rtHz
+at the slow corner.
 
-====================================== ================= ===================== ================= ==============
-Parameter                              tt                Worst (corner)        Limit             Source
-====================================== ================= ===================== ================= ==============
-Gain at 7.5 MHz, bus to OUT            17.21 dB          17.12 dB (ss_hot)     16 to 20 dB       extracted core
--3 dB bandwidth                        63.3 MHz          49.0 MHz (ss_cold)    at least 12 MHz   extracted core
-Input noise at 7.5 MHz, 85 C           6.35 nV/rtHz      6.94 nV/rtHz (ss_hot) at most 9 nV/rtHz extracted core
-Wake-up settling, quiet                331 ns            356 ns (ss_cold)      at most 1000 ns   extracted core
-Wake-up settling, tone before RX_EN    525 ns            533 ns (ss_hot)       at most 1000 ns   extracted core
-Wake-up settling, 20 mismatch samples  325 to 533 ns     533 ns                at most 1000 ns   extracted core
-Gain error 1 us after RX_EN            0.005 dB          0.005 dB (tt)         at most 0.5 dB    extracted core
-Gain error, 20 mismatch samples        0.000 to 0.007 dB 0.007 dB              at most 0.5 dB    extracted core
-Input 1 dB compression at 7.5 MHz      185 mVpp          146 mVpp (ss_hot)     at least 60 mVpp  extracted core
-Active power                           3.23 mW           (tt only)             at most 4.5 mW    extracted core
-Standby current of VDDA                39.9 uA           (tt only)             at most 50 uA     extracted core
-LNA phase margin                       68.7 deg          67.2 deg (ff_hot)     at least 45 deg   extracted core
-Follower phase margin                  74.6 deg          72.7 deg (ff_cold)    at least 45 deg   extracted core
-Bias start-up after a 1 us supply ramp 0.98 us           2.49 us (ss_hot)      at most 10 us     schematic
-Echo gain, whole channel and sequencer 17.29 dB          17.20 dB (ff_hot)     16 to 20 dB       extracted core
-Model against transistors on wake-up   21.3 ns           29.5 ns (ss_hot)      at most 100 ns    model
-Sequencer bench failures               0                 (no corner)           0                 Icarus
-Unknown outputs after reset            0                 (no corner)           0                 Icarus
-Routing and antenna violations         0                 (no corner)           0                 routed
-Setup slack, 5% derate                 1.38 ns           1.38 ns (slow)        at least 0 ns     routed
-Hold slack, 5% derate                  0.097 ns          0.097 ns (fast)       at least 0 ns     routed
-====================================== ================= ===================== ================= ==============
+============================================== ================= ===================== ================= ==============
+Parameter                                      tt                Worst (corner)        Limit             Source
+============================================== ================= ===================== ================= ==============
+Gain at 7.5 MHz, bus to OUT                    17.21 dB          17.12 dB (ss_hot)     16 to 20 dB       extracted core
+-3 dB bandwidth                                63.3 MHz          49.0 MHz (ss_cold)    at least 12 MHz   extracted core
+Input noise at 7.5 MHz, 85 C                   6.35 nV/rtHz      6.94 nV/rtHz (ss_hot) at most 9 nV/rtHz extracted core
+Wake-up settling, quiet, after the least sleep 331 ns            356 ns (ss_cold)      at most 1000 ns   extracted core
+Wake-up settling, tone before RX_EN            525 ns            533 ns (ss_hot)       at most 1000 ns   extracted core
+Wake-up settling, 20 mismatch samples          319 to 533 ns     533 ns                at most 1000 ns   extracted core
+Gain error 1 us after RX_EN                    0.005 dB          0.005 dB (tt)         at most 0.5 dB    extracted core
+Gain error, 20 mismatch samples                0.000 to 0.007 dB 0.007 dB              at most 0.5 dB    extracted core
+Input 1 dB compression at 7.5 MHz              185 mVpp          146 mVpp (ss_hot)     at least 60 mVpp  extracted core
+Active power                                   3.23 mW           (tt only)             at most 4.5 mW    extracted core
+Standby current of VDDA                        40.1 uA           (tt only)             at most 50 uA     extracted core
+LNA phase margin                               68.6 deg          67.2 deg (ff_hot)     at least 45 deg   extracted core
+Follower phase margin                          74.5 deg          72.6 deg (ff_cold)    at least 45 deg   extracted core
+Bias start-up after a 1 us supply ramp         0.98 us           2.49 us (ss_hot)      at most 10 us     schematic
+Echo gain, whole channel and sequencer         17.29 dB          17.20 dB (ff_hot)     16 to 20 dB       extracted core
+Model against transistors on wake-up           20.3 ns           41.3 ns (ss_cold)     at most 100 ns    model
+Sequencer bench failures                       0                 (no corner)           0                 Icarus
+Unknown outputs after reset                    0                 (no corner)           0                 Icarus
+Routing and antenna violations                 0                 (no corner)           0                 routed
+Setup slack, 5% derate                         1.38 ns           1.38 ns (slow)        at least 0 ns     routed
+Hold slack, 5% derate                          0.097 ns          0.097 ns (fast)       at least 0 ns     routed
+============================================== ================= ===================== ================= ==============
 
 The stretch aims are a bandwidth of 16 MHz, which holds (49.0 MHz at
-ss_cold), and a wake-up within 500 ns, which holds for the quiet wake-up at
-every corner (313 to 356 ns) and is missed with a tone before RX_EN (475 to
-533 ns). The project adds rows of its own, listed in the following table.
+ss_cold), and a wake-up within 500 ns, which holds for the quiet wake-up
+after the least sleep at every corner (313 to 356 ns) and is missed after a
+long sleep and with a tone before RX_EN. The project adds rows of its own,
+listed in the following table.
 
-====================================== ============== ================== =============== ==============
-Parameter                              tt             Worst (corner)     Limit           Source
-====================================== ============== ================== =============== ==============
-Output shift after a 1.4 Vpp echo      -2.6 mV        -3.3 mV (ff_hot)   within 10 mV    extracted core
-Gain of a 60 mVpp echo 2 us after it   17.30 dB       17.19 dB (ff_hot)  16 to 20 dB     extracted core
-Echo gain, VDDD 1.62 V and VDDA 1.98 V (ff only)      17.21 dB (ff_hot)  16 to 20 dB     extracted core
-Echo gain, VDDD 1.98 V and VDDA 1.62 V (ss only)      17.24 dB (ss_hot)  16 to 20 dB     extracted core
-Largest terminal voltage, signal path  1.80 V         1.9802 V (ff_cold) at most 1.98 V  extracted core
-Largest forward junction bias there    293 mV         455 mV (ff_hot)    at most 300 mV  extracted core
-OUT, toned against quiet wake-up       1.8 mV         2.3 mV (ss_hot)    within 10 mV    extracted core
-Held levels when the hold ends         -0.2 mV        -1.2 mV (ff_hot)   within 5 mV     extracted core
-OUT at READY against 20 us later       3.0 mV         5.7 mV (ss_cold)   within 10 mV    extracted core
-The same, 20 mismatch samples          -2.7 to 5.7 mV 5.7 mV             within 10 mV    extracted core
-Follower margin, lossy 50 ohm line     63.8 deg       54.9 deg (ff_cold) at least 45 deg extracted core
-Follower margin, lossy 75 ohm line     57.3 deg       48.9 deg (ff_cold) at least 45 deg extracted core
-Ring-down, lossless 75 ohm line        182 ns         497 ns (ff_cold)   at most 50 ns   extracted core
-Model gain gap to twice the bandwidth  0.190 dB       0.252 dB (ff_hot)  at most 0.5 dB  model
-====================================== ============== ================== =============== ==============
+======================================================= ============== =========================== =============== ==============
+Parameter                                               tt             Worst (corner)              Limit           Source
+======================================================= ============== =========================== =============== ==============
+Output shift after a 1.4 Vpp echo                       -2.7 mV        -3.4 mV (ff_hot)            within 10 mV    extracted core
+Gain of a 60 mVpp echo 2 us after it                    17.30 dB       17.19 dB (ff_hot)           16 to 20 dB     extracted core
+Echo gain, VDDD 1.62 V and VDDA 1.98 V                  (ff only)      17.20 dB (ff_hot)           16 to 20 dB     extracted core
+Echo gain, VDDD 1.98 V and VDDA 1.62 V                  (ss only)      17.24 dB (ss_hot)           16 to 20 dB     extracted core
+Largest terminal voltage, signal path                   1.80 V         1.9802 V (ff_cold)          at most 1.98 V  extracted core
+Largest forward junction bias there                     293 mV         455 mV (ff_hot)             at most 300 mV  extracted core
+OUT, toned against quiet wake-up                        1.8 mV         2.2 mV (ss_hot)             within 10 mV    extracted core
+Held levels when the hold ends                          -0.2 mV        -1.15 mV (ff_hot)           within 5 mV     extracted core
+OUT at READY against 20 us later, after the least sleep 3.0 mV         5.8 mV (ss_cold)            within 10 mV    extracted core
+The same, 20 mismatch samples, after the least sleep    -2.7 to 5.7 mV 5.7 mV                      within 10 mV    extracted core
+First wake-up 10 us after power-up, quiet / tone        319 / 500 ns   500 ns (tone, every corner) at most 1000 ns extracted core
+Gain error there, 1 us after RX_EN                      0.002 dB       0.009 dB (ss_cold)          at most 0.5 dB  extracted core
+First wake-up 1 ms / 1 s after power-up, quiet          463 / 569 ns   831 ns (ss_hot, 1 s)        at most 1000 ns extracted core
+Follower margin, lossy 50 ohm line                      63.7 deg       54.9 deg (ff_cold)          at least 45 deg extracted core
+Follower margin, lossy 75 ohm line                      57.2 deg       48.9 deg (ff_cold)          at least 45 deg extracted core
+Ring-down, lossless 75 ohm line                         182 ns         497 ns (ff_cold)            at most 50 ns   extracted core
+Model gain gap to twice the bandwidth                   0.190 dB       0.252 dB (ff_hot)           at most 0.5 dB  model
+======================================================= ============== =========================== =============== ==============
+
+The power-up rows come from the powerup bench. Both supplies ramp from 0 V
+in 10 us, RST_N is released 2 us later, and RX_EN rises a wait after both
+supplies reach 1.62 V. A wait of 1 s leaves every node at its sleeping
+level, so that row stands for a wake-up after a long sleep, and READY then
+comes with OUT up to 11.9 mV from its level 20 us later (ss_hot).
 
 The largest terminal voltage and forward bias are taken over the whole echo
 run, 1.4 Vpp burst included, and the crossings of VDDD against VDDA give
-1.92 to 1.9802 V and 231 to 455 mV. Three of these rows are not met and
+1.92 to 1.9802 V and 232 to 455 mV. Three of these rows are not met and
 stand in signoff/pending (section 10). Power is limited at the typical corner
 only. The power bench at every corner (``make power-corners``, run once
 outside CI on the same circuit) gives the following figures.
@@ -213,11 +238,11 @@ outside CI on the same circuit) gives the following figures.
 ======= ============ ==============
 Corner  Active power Standby, VDDA
 ======= ============ ==============
-tt      3.23 mW      39.9 uA
-ss_hot  2.68 mW      32.3 uA
-ss_cold 2.09 mW      31.8 uA
-ff_hot  5.26 mW      51.7 uA
-ff_cold 4.43 mW      50.7 uA
+tt      3.23 mW      40.1 uA
+ss_hot  2.68 mW      32.7 uA
+ss_cold 2.09 mW      31.9 uA
+ff_hot  5.26 mW      52.5 uA
+ff_cold 4.43 mW      51.0 uA
 ======= ============ ==============
 
 Every figure of every bench at every corner is in figures.rst.
@@ -310,11 +335,11 @@ corner's own temperature, so it is not the noise row's figure.
 Corner  Gain at  Pair 1     Pair 2      Gain gap Noise floor Noise corner 1 dB point OUT limits   Model     Transistors Error
         7.5 MHz  (MHz, Q)   (MHz, Q)    (dB)     (nV/rtHz)   (MHz)        (mVpp)     (V)          wake (ns) wake (ns)   (ns)
 ======= ======== ========== =========== ======== =========== ============ ========== ============ ========= =========== =====
-tt      17.17 dB 63.3, 0.68 167.6, 0.88 0.190    2.96        23.1         179        0.16 to 1.51 310       331         21.3
-ss_hot  17.06 dB 50.2, 0.67 133.1, 0.85 0.155    4.66        9.8          143        0.18 to 1.31 367       338         29.5
-ss_cold 17.18 dB 50.1, 0.66 126.0, 0.91 0.147    4.17        9.7          160        0.13 to 1.39 356       356         0.3
-ff_hot  17.15 dB 76.1, 0.71 207.9, 0.84 0.252    1.98        66.0         166        0.25 to 1.57 301       312         11.5
-ff_cold 17.21 dB 87.6, 0.70 220.8, 0.83 0.194    1.48        93.3         211        0.18 to 1.68 303       312         9.5
+tt      17.17 dB 63.2, 0.68 167.6, 0.88 0.190    2.96        23.1         179        0.16 to 1.51 311       331         20.3
+ss_hot  17.06 dB 50.1, 0.67 133.1, 0.85 0.155    4.66        9.8          143        0.18 to 1.31 366       338         28.5
+ss_cold 17.18 dB 50.0, 0.66 125.9, 0.91 0.147    4.17        9.8          160        0.13 to 1.39 315       356         41.3
+ff_hot  17.15 dB 76.0, 0.71 207.9, 0.84 0.252    1.98        66.2         166        0.25 to 1.57 301       312         11.5
+ff_cold 17.21 dB 87.5, 0.70 220.8, 0.83 0.194    1.48        93.6         211        0.18 to 1.68 300       312         12.5
 ======= ======== ========== =========== ======== =========== ============ ========== ============ ========= =========== =====
 
 The release steps fitted at tt are listed in the following table. A tail's
@@ -323,10 +348,10 @@ amplitude is held to the peak of its step (design notes 5.6).
 ======= ========= ========== ========= ========
 Step    Time (ns) Shift (mV) Tail (mV) Tau (ns)
 ======= ========= ========== ========= ========
-en      55.0      -21.38     109.36    13.6
-pre_lna 295.0     -0.11      18.51     24.3
-pre_drv 355.0     0.53       4.25      519.3
-connect 395.0     -0.47      -2.45     701.9
+en      55.0      -45.38     131.05    13.6
+pre_lna 295.0     -0.11      18.89     24.0
+pre_drv 355.0     0.53       4.23      519.9
+connect 395.0     -0.47      -2.45     702.1
 ======= ========= ========== ========= ========
 
 7.3 Frame replay
@@ -456,9 +481,12 @@ above VDDA at ff_cold, so stress_terminal misses its 1.98 V by 0.2 mV. A kick
 into a lossless 75 ohm line of 300 pF rings down to 10% in 137 to 497 ns
 against 50 ns, because the follower's low output impedance reflects most of
 each return of the open line; into the lossy lines the loop keeps its margin.
-The wake-up with a tone before RX_EN misses the 500 ns stretch aim at the
-slow corners (533 ns), because the charge of the element's Cm decays through
-Rbus.
+The wake-up with a tone before RX_EN misses the 500 ns stretch aim at every
+corner (525 to 533 ns), because the charge of the element's Cm decays through
+Rbus. After a long sleep the floating wells of the input pair and of the
+output cascode have drifted from their awake levels, so the wake-up settles
+later than after the least sleep and misses the 500 ns stretch aim. OUT itself
+is held by the keeper.
 
 The input switch, the bias generator, the cable driver and the top level are
 not drawn, so their wires are estimated. ngspice has no periodic noise

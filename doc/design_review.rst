@@ -405,7 +405,7 @@ held only in part and stand in signoff/pending.
    * - 22
      - READY rises at 420 ns, but OUT enters its 10 mV band at 544 to 667 ns.
      - medium
-     - The settling is faster (313 to 356 ns quiet, 475 to 533 ns with a
+     - The settling is faster (313 to 356 ns quiet, 525 to 533 ns with a
        tone), and READY rises 30 cycles (600 ns) after RX_EN. The 500 ns
        stretch is still missed with a tone.
      - ready_settled and ready_settled_mismatch, rows of the project's own:
@@ -487,6 +487,20 @@ held only in part and stand in signoff/pending.
      - stress_v takes the magnitudes of Vgs, Vgd and Vds only, at most
        1.98 V, what the supply itself puts across a device.
      - stress_terminal.
+     - closed
+   * - 30
+     - The first wake-up 1 ms or 1 s after power-up settled in up to
+       1181 ns (powerup bench), because OUT floated near 0 V asleep.
+     - high
+     - A keeper holds OUT above its awake level asleep.
+     - powerup_settle and powerup_settle_late; fault_out_keeper.
+     - closed
+   * - 31
+     - Settling of 0.54 us and READY within 10 mV were promised after any
+       sleep, and the noise at any VDDD.
+     - medium
+     - Narrowed to the least sleep and to VDDD at VDDA.
+     - powerup_settle_late; a noise run with connect on VDDD.
      - closed
 
 The crossed corners of section 4 were not run again on the repaired channel.

@@ -580,29 +580,30 @@ passes DRC and LVS.
 ----------------------------------------------------
 With the supplies ramped from 0 V, the first wake-up 1 ms after power-up
 settled in 1069 ns at ss_hot and 1094 ns at ss_cold, and 1088 and 1181 ns
-1 s after it (powerup bench, core extracted). The follower is off asleep,
-so OUT and its 300 pF floated and stayed near 0 V for milliseconds after
-the ramp. In the sampling window the pull-up carries only its idle
-current, and the loop then slewed OUT by about 0.65 V across the releases
-of pre_lna and pre_drv. The slew left drvin, the references and the bus a
-few millivolts high, and they relaxed over microseconds while the LNA
-amplified the bus's share. No wake bench showed it, because each starts
-from an operating point at full supply and wakes after a receive phase,
-which leaves OUT at its awake level.
+1 s after it (powerup bench, core extracted, as every figure of this note).
+The follower is off asleep, so OUT and its 300 pF floated and stayed near
+0 V for milliseconds after the ramp. In the sampling window the pull-up
+carries only its idle current, and the loop then slewed OUT by about 0.65 V
+across the releases of pre_lna and pre_drv. The slew left drvin, the
+references and the bus a few millivolts high, and they relaxed over
+microseconds while the LNA amplified the bus's share. No wake bench showed
+it, because each starts from an operating point at full supply and wakes
+after a receive phase, which leaves OUT at its awake level.
 
 A bench-only source that held OUT until RX_EN, 100 us after power-up at
 ss_cold, gave 725 ns with OUT at 0.60 V and 606 ns at 0.75 V, but 338 ns at
 0.90 and 1.05 V against an awake level of 0.746 V. Only a start from below
-the awake level costs time, because m2 pulls OUT down within the window.
-A first keeper pulled xm1's own drain to VDDA asleep. It held OUT 0.3 to
-0.47 V above its level, and higher the longer the sleep, because only
-leakage then set xm1's current. The keeper is now a copy of xm1 at 1/40 of
-its width, switched to VDDA asleep, with a sink of 0.13 to 0.27 uA that
-sets its current. OUT rests 0.16 to 0.27 V above its awake level 1 s after
-power-up, and the first wake-up settles in 313 to 338 ns quiet and 500 ns
-with a tone 10 us after power-up, in 325 to 475 ns 1 ms after it and in 463
-to 831 ns 1 s after it, worst at ss_hot. The wells of the input pair and of
-the output cascode, which still float asleep, set the rise with the wait.
+the awake level costs time, because m2 pulls OUT down within the window. A
+first keeper pulled xm1's own drain to VDDA asleep. It held OUT 0.3 to
+0.47 V above its level 100 us after power-up, and higher the longer the
+sleep, because only leakage then set xm1's current. The keeper is now a copy
+of xm1 at 1/40 of its width, switched to VDDA asleep, with a sink of 0.13 to
+0.27 uA that sets its current. OUT rests 0.16 to 0.27 V above its awake
+level 1 s after power-up, and the first wake-up settles in 313 to 338 ns
+quiet and 500 ns with a tone 10 us after power-up, in 325 to 475 ns 1 ms
+after it and in 462 to 831 ns 1 s after it, worst at ss_hot. The wells of
+the input pair and of the output cascode, which still float asleep, set the
+rise with the wait.
 
 RX_EN 4 us after the supplies reach 1.62 V still failed at tt and at the
 slow corners (2450 to 3250 ns, OUT 31 to 40 mV off at 1 us), because the

@@ -49,11 +49,11 @@ def test_toned_sees_the_carrier_and_not_silence():
 
 
 # ---------------------------------------------------------------- whole file
-def write_run(folder, out, drive, bus, ready_at=T_RX + 0.6e-6, vdda=1.8):
+def write_run(folder, out, drive, bus):
     rx_en = np.where(TIME >= T_RX, 1.8, 0.0)
-    ready = np.where(TIME >= ready_at, 1.8, 0.0)
+    ready = np.where(TIME >= T_RX + 0.6e-6, 1.8, 0.0)
     columns = {"time": TIME, "v(OUT)": out, "v(ROWBUS)": bus, "v(RX_EN)": rx_en,
-               "v(READY)": ready, "v(VDDA)": ramp(vdda, 10e-6), "v(VDDD)": ramp(1.8, 10e-6),
+               "v(READY)": ready, "v(VDDA)": ramp(1.8, 10e-6), "v(VDDD)": ramp(1.8, 10e-6),
                "v(drive)": drive}
     rows = np.column_stack([columns[name] for name in COLUMNS])
     np.savetxt(Path(folder) / "powerup.dat", rows[::4], header=" ".join(COLUMNS), comments="")
@@ -103,7 +103,7 @@ def test_main_toned_gain_and_settling(tmp_path, capsys):
 
 
 def test_main_rejects_rx_en_before_the_supplies(tmp_path):
-    write_run(tmp_path, settling(0.05), np.zeros_like(TIME), np.full_like(TIME, 0.86), vdda=1.8)
+    write_run(tmp_path, settling(0.05), np.zeros_like(TIME), np.full_like(TIME, 0.86))
     data = np.loadtxt(tmp_path / "powerup.dat", skiprows=1)
     data[:, COLUMNS.index("v(VDDA)")] = np.where(data[:, 0] >= 25e-6, 1.8, 1.0)
     np.savetxt(tmp_path / "powerup.dat", data, header=" ".join(COLUMNS), comments="")

@@ -77,8 +77,8 @@ such a mixed run as met "on the schematic". Every corner is listed in
 | first wake-up 1 ms / 1 s after power-up, quiet | 463 / 569 ns | 831 ns (ss_hot, 1 s) | at most 1000 ns (own row) | powerup | core extracted |
 | gain error 1 us after RX_EN | 0.005 dB | 0.005 dB (tt) | at most 0.5 dB | wake | core extracted |
 | input 1 dB compression | 185 mVpp | 146 mVpp (ss_hot) | at least 60 mVpp | p1db | core extracted |
-| active power | 3.23 mW | (tt only; 5.26 mW at ff_hot) | at most 4.5 mW | power | core extracted |
-| standby current of VDDA | 40.1 uA | (tt only; 52.5 uA at ff_hot) | at most 50 uA | power | core extracted |
+| active power | 3.23 mW | (tt only; 5.26 mW at ff_hot in `make power-corners`) | at most 4.5 mW | power | core extracted |
+| standby current of VDDA | 40.1 uA | (tt only; 52.5 uA at ff_hot in `make power-corners`) | at most 50 uA | power | core extracted |
 | LNA phase margin | 68.6 deg | 67.2 deg (ff_hot) | at least 45 deg | stab | core extracted |
 | follower phase margin, 300 pF | 74.5 deg | 72.6 deg (ff_cold) | at least 45 deg | stab | core extracted |
 | follower margin into a lossy 50 / 75 ohm line | 63.7 / 57.2 deg | 48.9 deg (ff_cold, 75 ohm) | at least 45 deg (own row) | stab | core extracted |
